@@ -19,9 +19,22 @@ CONFIGS     := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # xschem wants a writable ~/.xschem, so it gets a home of its own
 XSCHEM      := HOME=$(CURDIR)/$(BUILD)/home xschem -n -s -q -x --rcfile $(XSCHEMRC)
 
-.PHONY: all netlists run test review clean
+# Magic in batch with the kit's set-up; each leaf is drawn flat by its script
+MAGICRC     := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+MAGIC       := magic -dnull -noconsole -rcfile $(MAGICRC)
+LEAVES      := balpfm_di balpfm_capbank balpfm_comparator balpfm_oneshot
+LAYOUTS     := $(patsubst %,$(BUILD)/mag/%.mag,$(LEAVES))
+
+.PHONY: all netlists layout run test review record clean
 
 all: netlists
+
+layout: $(LAYOUTS)
+
+$(BUILD)/mag/%.mag: layout/%.tcl
+	@mkdir -p $(@D)
+	cd $(@D) && $(MAGIC) $(CURDIR)/$< > $*.log 2>&1 </dev/null
+	@test -s $@ || { echo "$@: not written, see $(@D)/$*.log"; exit 1; }
 
 netlists: $(NETLISTS) $(LVS_NETLISTS)
 
@@ -72,6 +85,22 @@ test: netlists
 	for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo; echo "Open items (signoff/pending):"; grep -v '^#' signoff/pending | sed '/^$$/d; s/^/  /'; \
 	exit $$status
+
+# ----------------------------------------------------------------------------
+# Record of the last make test: its table of rows and each bench's time
+# ----------------------------------------------------------------------------
+record:
+	@mkdir -p runs
+	{ echo "Copied by make record from build/signoff/balpfm/spec/table.md after make test."; echo; \
+	  cat $(BUILD)/signoff/balpfm/spec/table.md; } > runs/signoff_table.md
+	{ echo "# written by make record from build/signoff/balpfm after make test"; \
+	  echo "# bench corner minutes, from the netlist written at start to the log at the end"; \
+	  for dir in $(BUILD)/signoff/balpfm/spec/*/*/; do \
+	    [ -f $$dir/run.log ] || continue; \
+	    start=$$(stat -c %Y $$dir/cells.spice); end=$$(stat -c %Y $$dir/run.log); \
+	    echo "$$(basename $$(dirname $$dir)) $$(basename $$dir) $$(( (end - start + 30) / 60 ))"; \
+	  done; } > runs/ci_times.txt
+	@cat runs/signoff_table.md runs/ci_times.txt
 
 clean:
 	rm -rf $(BUILD)

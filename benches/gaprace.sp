@@ -100,7 +100,7 @@ set vtrip = $&vtrip
 set slips = 0
 alterparam tgap=$tgap
 
-foreach delta 0 500e-6 640e-6 655e-6 665e-6 675e-6 685e-6 695e-6 710e-6 1000e-6
+foreach delta 0 700e-6 715e-6 720e-6 725e-6 730e-6 735e-6 740e-6 750e-6 1000e-6
   let level = 0.76 + $delta
   alterparam vstart=$&level
   reset

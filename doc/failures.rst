@@ -55,3 +55,11 @@ runs named are schematic runs of the channel or of one block.
    The gap bench read 17 counts at its first gap, with one reset. The
    counter had not been cleared since power-up. The bench now clears it
    during ``init``.
+
+8. Gap race bench that never raced
+   The first sweep of the gap bench started ``integ`` up to 400 uV above
+   the level at which ``trip`` rose. The hold switch pulls ``integ`` down by
+   about 650 uV as it opens (0.27 fC), so every run decided within 30 ns
+   of the gap start, before ``blank``, and the race with the read and the
+   clear was never reached. The sweep now spans 700 to 1000 uV, where the
+   decisions fall from about 100 ns into the gap to after its end.
