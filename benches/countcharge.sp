@@ -75,7 +75,7 @@ Cload4   count4   0        5f
 .control
 alterparam code=0
 reset
-tran 5n 13u
+tran 5n 15u
 meas tran tfirst when v(xdut.xcore.rst_b)=0.9 fall=1 from=4u
 meas tran tlast  when v(xdut.xcore.rst_b)=0.9 fall=6 from=4u
 let charge = 100e-9*(tlast - tfirst)/5*1e15
@@ -83,7 +83,7 @@ set code0 = $&charge
 
 alterparam code=16
 reset
-tran 5n 13u
+tran 5n 15u
 meas tran tfirst when v(xdut.xcore.rst_b)=0.9 fall=1 from=4u
 meas tran tlast  when v(xdut.xcore.rst_b)=0.9 fall=6 from=4u
 let charge = 100e-9*(tlast - tfirst)/5*1e15
@@ -91,7 +91,7 @@ set code16 = $&charge
 
 alterparam code=31
 reset
-tran 5n 13u
+tran 5n 15u
 meas tran tfirst when v(xdut.xcore.rst_b)=0.9 fall=1 from=4u
 meas tran tlast  when v(xdut.xcore.rst_b)=0.9 fall=6 from=4u
 let charge = 100e-9*(tlast - tfirst)/5*1e15

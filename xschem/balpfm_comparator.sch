@@ -36,8 +36,8 @@ C {lab_pin.sym} 220 -900 0 0 {name=l4 sig_type=std_logic lab=vdd}
 T {P tail, short to keep vb load small} 240 -920 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 -700 0 0 {name=M3
 L=1.8
-W=8.9
-nf=1
+W=17.8
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -52,11 +52,11 @@ C {lab_pin.sym} 120 -670 0 0 {name=l5 sig_type=std_logic lab=vb}
 C {lab_pin.sym} 120 -730 0 0 {name=l6 sig_type=std_logic lab=ps}
 C {lab_pin.sym} 80 -700 0 0 {name=l7 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 120 -700 0 0 {name=l8 sig_type=std_logic lab=vdd}
-T {16 um2 for offset, PMOS Avt twice NMOS} 140 -720 0 0 0.2 0.2 {}
+T {32 um2 in 4 fingers, offset sigma near 2 mV} 140 -720 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -700 0 0 {name=M4
 L=1.8
-W=8.9
-nf=1
+W=17.8
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -74,8 +74,8 @@ C {lab_pin.sym} 420 -700 0 0 {name=l12 sig_type=std_logic lab=vdd}
 T {matched to M3} 440 -720 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 -500 0 0 {name=M1
 L=1.4
-W=5.6
-nf=1
+W=16.8
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -90,11 +90,11 @@ C {lab_pin.sym} 120 -530 0 0 {name=l13 sig_type=std_logic lab=vb}
 C {lab_pin.sym} 120 -470 0 0 {name=l14 sig_type=std_logic lab=ns}
 C {lab_pin.sym} 80 -500 0 0 {name=l15 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 120 -500 0 0 {name=l16 sig_type=std_logic lab=vss}
-T {7.8 um2 for offset, W/L 4 for gm} 140 -520 0 0 0.2 0.2 {}
+T {23.5 um2 in 4 fingers for offset} 140 -520 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 -500 0 0 {name=M2
 L=1.4
-W=5.6
-nf=1
+W=16.8
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -129,15 +129,135 @@ C {lab_pin.sym} 220 -270 0 0 {name=l22 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 180 -300 0 0 {name=l23 sig_type=std_logic lab=vb}
 C {lab_pin.sym} 220 -300 0 0 {name=l24 sig_type=std_logic lab=vss}
 T {N tail, 4.5 uA idle at tt} 240 -320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 650 -600 0 0 {name=R1
-L=60
-model=res_xhigh_po_0p35
+C {sky130_fd_pr/res_high_po_0p35.sym} 650 -600 0 0 {name=R1
+L=27
+model=res_high_po_0p35
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 650 -630 0 0 {name=l25 sig_type=std_logic lab=out}
-C {lab_pin.sym} 650 -570 0 0 {name=l26 sig_type=std_logic lab=vb}
-C {lab_pin.sym} 630 -600 0 0 {name=l27 sig_type=std_logic lab=vss}
-T {440 kOhm: gain near 10, lag under 5 ns} 680 -620 0 0 0.2 0.2 {}
+C {lab_pin.sym} 650 -630 0 0 {name=lr0a sig_type=std_logic lab=r1}
+C {lab_pin.sym} 650 -570 0 0 {name=lr0b sig_type=std_logic lab=vb}
+C {lab_pin.sym} 630 -600 0 0 {name=lr0c sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} 710 -600 0 0 {name=R2
+L=27
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 710 -630 0 0 {name=lr1a sig_type=std_logic lab=r2}
+C {lab_pin.sym} 710 -570 0 0 {name=lr1b sig_type=std_logic lab=r1}
+C {lab_pin.sym} 690 -600 0 0 {name=lr1c sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} 770 -600 0 0 {name=R3
+L=27
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 770 -630 0 0 {name=lr2a sig_type=std_logic lab=r3}
+C {lab_pin.sym} 770 -570 0 0 {name=lr2b sig_type=std_logic lab=r2}
+C {lab_pin.sym} 750 -600 0 0 {name=lr2c sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} 830 -600 0 0 {name=R4
+L=27
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 830 -630 0 0 {name=lr3a sig_type=std_logic lab=r4}
+C {lab_pin.sym} 830 -570 0 0 {name=lr3b sig_type=std_logic lab=r3}
+C {lab_pin.sym} 810 -600 0 0 {name=lr3c sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} 890 -600 0 0 {name=R5
+L=27
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 890 -630 0 0 {name=lr4a sig_type=std_logic lab=r5}
+C {lab_pin.sym} 890 -570 0 0 {name=lr4b sig_type=std_logic lab=r4}
+C {lab_pin.sym} 870 -600 0 0 {name=lr4c sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} 950 -600 0 0 {name=R6
+L=27
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 950 -630 0 0 {name=lr5a sig_type=std_logic lab=r6}
+C {lab_pin.sym} 950 -570 0 0 {name=lr5b sig_type=std_logic lab=r5}
+C {lab_pin.sym} 930 -600 0 0 {name=lr5c sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1010 -600 0 0 {name=R7
+L=27
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 1010 -630 0 0 {name=lr6a sig_type=std_logic lab=r7}
+C {lab_pin.sym} 1010 -570 0 0 {name=lr6b sig_type=std_logic lab=r6}
+C {lab_pin.sym} 990 -600 0 0 {name=lr6c sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1070 -600 0 0 {name=R8
+L=27
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 1070 -630 0 0 {name=lr7a sig_type=std_logic lab=r8}
+C {lab_pin.sym} 1070 -570 0 0 {name=lr7b sig_type=std_logic lab=r7}
+C {lab_pin.sym} 1050 -600 0 0 {name=lr7c sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} 650 -420 0 0 {name=R9
+L=27
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 650 -450 0 0 {name=lr8a sig_type=std_logic lab=r9}
+C {lab_pin.sym} 650 -390 0 0 {name=lr8b sig_type=std_logic lab=r8}
+C {lab_pin.sym} 630 -420 0 0 {name=lr8c sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} 710 -420 0 0 {name=R10
+L=27
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 710 -450 0 0 {name=lr9a sig_type=std_logic lab=r10}
+C {lab_pin.sym} 710 -390 0 0 {name=lr9b sig_type=std_logic lab=r9}
+C {lab_pin.sym} 690 -420 0 0 {name=lr9c sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} 770 -420 0 0 {name=R11
+L=27
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 770 -450 0 0 {name=lr10a sig_type=std_logic lab=r11}
+C {lab_pin.sym} 770 -390 0 0 {name=lr10b sig_type=std_logic lab=r10}
+C {lab_pin.sym} 750 -420 0 0 {name=lr10c sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} 830 -420 0 0 {name=R12
+L=27
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 830 -450 0 0 {name=lr11a sig_type=std_logic lab=r12}
+C {lab_pin.sym} 830 -390 0 0 {name=lr11b sig_type=std_logic lab=r11}
+C {lab_pin.sym} 810 -420 0 0 {name=lr11c sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} 890 -420 0 0 {name=R13
+L=27
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 890 -450 0 0 {name=lr12a sig_type=std_logic lab=r13}
+C {lab_pin.sym} 890 -390 0 0 {name=lr12b sig_type=std_logic lab=r12}
+C {lab_pin.sym} 870 -420 0 0 {name=lr12c sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} 950 -420 0 0 {name=R14
+L=27
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 950 -450 0 0 {name=lr13a sig_type=std_logic lab=r14}
+C {lab_pin.sym} 950 -390 0 0 {name=lr13b sig_type=std_logic lab=r13}
+C {lab_pin.sym} 930 -420 0 0 {name=lr13c sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1010 -420 0 0 {name=R15
+L=27
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 1010 -450 0 0 {name=lr14a sig_type=std_logic lab=r15}
+C {lab_pin.sym} 1010 -390 0 0 {name=lr14b sig_type=std_logic lab=r14}
+C {lab_pin.sym} 990 -420 0 0 {name=lr14c sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1070 -420 0 0 {name=R16
+L=27
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 1070 -450 0 0 {name=lr15a sig_type=std_logic lab=out}
+C {lab_pin.sym} 1070 -390 0 0 {name=lr15b sig_type=std_logic lab=r15}
+C {lab_pin.sym} 1050 -420 0 0 {name=lr15c sig_type=std_logic lab=vss}
+T {440 kOhm in 16 bars of high_po: gain near 10} 650 -680 0 0 0.2 0.2 {}
 T {Second stage} 900 -1000 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 -900 0 0 {name=M7
 L=1
