@@ -23,20 +23,29 @@ XSCHEM      := HOME=$(CURDIR)/$(BUILD)/home xschem -n -s -q -x --rcfile $(XSCHEM
 MAGICRC     := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC       := magic -dnull -noconsole -rcfile $(MAGICRC)
 LEAVES      := balpfm_di balpfm_capbank balpfm_comparator balpfm_oneshot
-LAYOUTS     := $(patsubst %,$(BUILD)/mag/%.mag,$(LEAVES))
+LAYOUTS     := $(patsubst %,$(BUILD)/mag/%.mag,$(LEAVES)) $(BUILD)/mag/balpfm_core.mag
 
-.PHONY: all netlists layout run test review record clean
+.PHONY: all netlists layout run test review crossings record clean
 
 all: netlists
 
 layout: $(LAYOUTS)
 
+$(BUILD)/mag/balpfm_core.mag: $(patsubst %,$(BUILD)/mag/%.mag,$(LEAVES))
+
 $(BUILD)/mag/%.mag: layout/%.tcl
 	@mkdir -p $(@D)
+	@rm -f $@
 	cd $(@D) && $(MAGIC) $(CURDIR)/$< > $*.log 2>&1 </dev/null
+	@! grep -q -i '^error\|tcl error\|invalid command' $(@D)/$*.log || { echo "$@: script failed, see $(@D)/$*.log"; rm -f $@; exit 1; }
 	@test -s $@ || { echo "$@: not written, see $(@D)/$*.log"; exit 1; }
 
-netlists: $(NETLISTS) $(LVS_NETLISTS)
+netlists: $(NETLISTS) $(LVS_NETLISTS) $(BUILD)/lvs/balpfm_core.spice
+
+# The core's LVS schematic: the drawn leaves, then the core without its
+# estimated wire loads (cw*)
+$(BUILD)/lvs/balpfm_core.spice: $(patsubst %,$(BUILD)/lvs/%.spice,$(LEAVES)) spice/balpfm_core.sp
+	{ cat $(patsubst %,$(BUILD)/lvs/%.spice,$(LEAVES)); grep -v '^cw' spice/balpfm_core.sp; } > $@
 
 $(BUILD)/xschem/%.spice: xschem/%.sch | $(BUILD)/home/.xschem
 	@mkdir -p $(@D)
@@ -76,6 +85,23 @@ review: netlists
 	@mkdir -p runs
 	status=0; signoff sim signoff/balpfm.toml calcharge gaprace --corner tt > runs/review_tt.txt 2>&1 || status=$$?; \
 	cat runs/review_tt.txt; exit $$status
+
+# ----------------------------------------------------------------------------
+# Each block's shortest bench at the corner crossings, recorded in runs/
+# whatever the result; benches run side by side, corners one after another
+# ----------------------------------------------------------------------------
+CROSSING_BENCHES := trip startup biasstart mirror countcharge function
+
+crossings: netlists layout
+	@mkdir -p runs $(BUILD)/crossings
+	for bench in $(CROSSING_BENCHES); do \
+	  { signoff sim crossings/balpfm_crossings.toml $$bench --samples 0 || echo "$$bench: signoff sim exit $$?"; } \
+	    > $(BUILD)/crossings/$$bench.txt 2>&1 & \
+	done; wait
+	{ echo "# written by make crossings: signoff sim crossings/balpfm_crossings.toml BENCH --samples 0"; \
+	  echo "# for BENCH in $(CROSSING_BENCHES), at every corner of that configuration"; \
+	  for bench in $(CROSSING_BENCHES); do echo; cat $(BUILD)/crossings/$$bench.txt; done; } > runs/crossings.txt
+	@cat runs/crossings.txt
 
 # ----------------------------------------------------------------------------
 # Sign-off: every configuration, then the open items

@@ -4,136 +4,214 @@ K {}
 V {}
 S {}
 E {}
-T {balpfm_capbank.sch: integration capacitor, binary trim and reset switch} -200 -300 0 0 0.4 0.4 {}
-C {devices/iopin.sym} -400 -200 0 0 {name=p1 lab=integ}
-C {devices/iopin.sym} -400 -170 0 0 {name=p2 lab=vrst}
-C {devices/ipin.sym} -400 -140 0 0 {name=p3 lab=rst_b}
-C {devices/ipin.sym} -400 -110 0 0 {name=p4 lab=trim0}
-C {devices/ipin.sym} -400 -80 0 0 {name=p5 lab=trim1}
-C {devices/ipin.sym} -400 -50 0 0 {name=p6 lab=trim2}
-C {devices/ipin.sym} -400 -20 0 0 {name=p7 lab=trim3}
-C {devices/ipin.sym} -400 10 0 0 {name=p8 lab=trim4}
-C {devices/iopin.sym} -400 40 0 0 {name=p9 lab=vdd}
-C {devices/iopin.sym} -400 70 0 0 {name=p10 lab=vss}
-T {main plate and reset} -20 -120 0 0 0.3 0.3 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=Cmain model=cap_mim_m3_1 W=11.7 L=11.7 MF=1 spiceprefix=X}
-C {lab_pin.sym} 0 -30 0 0 {name=l1 sig_type=std_logic lab=integ}
-C {lab_pin.sym} 0 30 0 0 {name=l2 sig_type=std_logic lab=vss}
-T {centres the trim range between ss_cold and ff_hot} 70 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 0 0 0 {name=Mrst W=4 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=pfet_01v8_lvt}
-C {lab_pin.sym} 420 30 0 1 {name=l3 sig_type=std_logic lab=integ}
-C {lab_pin.sym} 380 0 0 0 {name=l4 sig_type=std_logic lab=rst_b}
-C {lab_pin.sym} 420 -30 0 1 {name=l5 sig_type=std_logic lab=vrst}
-C {lab_pin.sym} 420 0 0 1 {name=l6 sig_type=std_logic lab=vdd}
-T {settles 0.1 % of 0.3 V in 20 ns with 2 kOhm source} 470 -10 0 0 0.2 0.2 {}
-T {trim bits, each one plate behind its own switch} -20 180 0 0 0.3 0.3 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 300 0 0 {name=Ctrim0 model=cap_mim_m3_1 W=1.29 L=1.29 MF=1 spiceprefix=X}
-C {lab_pin.sym} 0 270 0 0 {name=l7 sig_type=std_logic lab=top0}
-C {lab_pin.sym} 0 330 0 0 {name=l8 sig_type=std_logic lab=vss}
-T {4.13 fF LSB, 1.03 % of C(16)} 70 290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 300 0 0 {name=Msw0 W=0.42 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=pfet_01v8_lvt}
-C {lab_pin.sym} 420 330 0 1 {name=l9 sig_type=std_logic lab=top0}
-C {lab_pin.sym} 380 300 0 0 {name=l10 sig_type=std_logic lab=gate0}
-C {lab_pin.sym} 420 270 0 1 {name=l11 sig_type=std_logic lab=integ}
-C {lab_pin.sym} 420 300 0 1 {name=l12 sig_type=std_logic lab=vdd}
-T {LVT conducts at 0.75 V, tau under 3 ns} 470 290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 300 0 0 {name=Minvp0 W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=pfet_01v8}
-C {lab_pin.sym} 820 330 0 1 {name=l13 sig_type=std_logic lab=gate0}
-C {lab_pin.sym} 780 300 0 0 {name=l14 sig_type=std_logic lab=trim0}
-C {lab_pin.sym} 820 270 0 1 {name=l15 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 820 300 0 1 {name=l16 sig_type=std_logic lab=vdd}
-T {minimum inverter} 870 290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 300 0 0 {name=Minvn0 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=nfet_01v8}
-C {lab_pin.sym} 1220 270 0 1 {name=l17 sig_type=std_logic lab=gate0}
-C {lab_pin.sym} 1180 300 0 0 {name=l18 sig_type=std_logic lab=trim0}
-C {lab_pin.sym} 1220 330 0 1 {name=l19 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1220 300 0 1 {name=l20 sig_type=std_logic lab=vss}
-T {minimum inverter} 1270 290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 500 0 0 {name=Ctrim1 model=cap_mim_m3_1 W=1.88 L=1.88 MF=1 spiceprefix=X}
-C {lab_pin.sym} 0 470 0 0 {name=l21 sig_type=std_logic lab=top1}
-C {lab_pin.sym} 0 530 0 0 {name=l22 sig_type=std_logic lab=vss}
-T {8.26 fF} 70 490 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 500 0 0 {name=Msw1 W=0.42 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=pfet_01v8_lvt}
-C {lab_pin.sym} 420 530 0 1 {name=l23 sig_type=std_logic lab=top1}
-C {lab_pin.sym} 380 500 0 0 {name=l24 sig_type=std_logic lab=gate1}
-C {lab_pin.sym} 420 470 0 1 {name=l25 sig_type=std_logic lab=integ}
-C {lab_pin.sym} 420 500 0 1 {name=l26 sig_type=std_logic lab=vdd}
-T {LVT conducts at 0.75 V, tau under 3 ns} 470 490 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 500 0 0 {name=Minvp1 W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=pfet_01v8}
-C {lab_pin.sym} 820 530 0 1 {name=l27 sig_type=std_logic lab=gate1}
-C {lab_pin.sym} 780 500 0 0 {name=l28 sig_type=std_logic lab=trim1}
-C {lab_pin.sym} 820 470 0 1 {name=l29 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 820 500 0 1 {name=l30 sig_type=std_logic lab=vdd}
-T {minimum inverter} 870 490 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 500 0 0 {name=Minvn1 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=nfet_01v8}
-C {lab_pin.sym} 1220 470 0 1 {name=l31 sig_type=std_logic lab=gate1}
-C {lab_pin.sym} 1180 500 0 0 {name=l32 sig_type=std_logic lab=trim1}
-C {lab_pin.sym} 1220 530 0 1 {name=l33 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1220 500 0 1 {name=l34 sig_type=std_logic lab=vss}
-T {minimum inverter} 1270 490 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 700 0 0 {name=Ctrim2 model=cap_mim_m3_1 W=2.72 L=2.72 MF=1 spiceprefix=X}
-C {lab_pin.sym} 0 670 0 0 {name=l35 sig_type=std_logic lab=top2}
-C {lab_pin.sym} 0 730 0 0 {name=l36 sig_type=std_logic lab=vss}
-T {16.5 fF} 70 690 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 700 0 0 {name=Msw2 W=0.42 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=pfet_01v8_lvt}
-C {lab_pin.sym} 420 730 0 1 {name=l37 sig_type=std_logic lab=top2}
-C {lab_pin.sym} 380 700 0 0 {name=l38 sig_type=std_logic lab=gate2}
-C {lab_pin.sym} 420 670 0 1 {name=l39 sig_type=std_logic lab=integ}
-C {lab_pin.sym} 420 700 0 1 {name=l40 sig_type=std_logic lab=vdd}
-T {LVT conducts at 0.75 V, tau under 3 ns} 470 690 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 700 0 0 {name=Minvp2 W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=pfet_01v8}
-C {lab_pin.sym} 820 730 0 1 {name=l41 sig_type=std_logic lab=gate2}
-C {lab_pin.sym} 780 700 0 0 {name=l42 sig_type=std_logic lab=trim2}
-C {lab_pin.sym} 820 670 0 1 {name=l43 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 820 700 0 1 {name=l44 sig_type=std_logic lab=vdd}
-T {minimum inverter} 870 690 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 700 0 0 {name=Minvn2 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=nfet_01v8}
-C {lab_pin.sym} 1220 670 0 1 {name=l45 sig_type=std_logic lab=gate2}
-C {lab_pin.sym} 1180 700 0 0 {name=l46 sig_type=std_logic lab=trim2}
-C {lab_pin.sym} 1220 730 0 1 {name=l47 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1220 700 0 1 {name=l48 sig_type=std_logic lab=vss}
-T {minimum inverter} 1270 690 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 900 0 0 {name=Ctrim3 model=cap_mim_m3_1 W=3.91 L=3.91 MF=1 spiceprefix=X}
-C {lab_pin.sym} 0 870 0 0 {name=l49 sig_type=std_logic lab=top3}
-C {lab_pin.sym} 0 930 0 0 {name=l50 sig_type=std_logic lab=vss}
-T {33 fF} 70 890 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 900 0 0 {name=Msw3 W=0.5 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=pfet_01v8_lvt}
-C {lab_pin.sym} 420 930 0 1 {name=l51 sig_type=std_logic lab=top3}
-C {lab_pin.sym} 380 900 0 0 {name=l52 sig_type=std_logic lab=gate3}
-C {lab_pin.sym} 420 870 0 1 {name=l53 sig_type=std_logic lab=integ}
-C {lab_pin.sym} 420 900 0 1 {name=l54 sig_type=std_logic lab=vdd}
-T {LVT conducts at 0.75 V, tau under 3 ns} 470 890 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 900 0 0 {name=Minvp3 W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=pfet_01v8}
-C {lab_pin.sym} 820 930 0 1 {name=l55 sig_type=std_logic lab=gate3}
-C {lab_pin.sym} 780 900 0 0 {name=l56 sig_type=std_logic lab=trim3}
-C {lab_pin.sym} 820 870 0 1 {name=l57 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 820 900 0 1 {name=l58 sig_type=std_logic lab=vdd}
-T {minimum inverter} 870 890 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 900 0 0 {name=Minvn3 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=nfet_01v8}
-C {lab_pin.sym} 1220 870 0 1 {name=l59 sig_type=std_logic lab=gate3}
-C {lab_pin.sym} 1180 900 0 0 {name=l60 sig_type=std_logic lab=trim3}
-C {lab_pin.sym} 1220 930 0 1 {name=l61 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1220 900 0 1 {name=l62 sig_type=std_logic lab=vss}
-T {minimum inverter} 1270 890 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1100 0 0 {name=Ctrim4 model=cap_mim_m3_1 W=5.6 L=5.6 MF=1 spiceprefix=X}
-C {lab_pin.sym} 0 1070 0 0 {name=l63 sig_type=std_logic lab=top4}
-C {lab_pin.sym} 0 1130 0 0 {name=l64 sig_type=std_logic lab=vss}
-T {66 fF} 70 1090 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 1100 0 0 {name=Msw4 W=1 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=pfet_01v8_lvt}
-C {lab_pin.sym} 420 1130 0 1 {name=l65 sig_type=std_logic lab=top4}
-C {lab_pin.sym} 380 1100 0 0 {name=l66 sig_type=std_logic lab=gate4}
-C {lab_pin.sym} 420 1070 0 1 {name=l67 sig_type=std_logic lab=integ}
-C {lab_pin.sym} 420 1100 0 1 {name=l68 sig_type=std_logic lab=vdd}
-T {LVT conducts at 0.75 V, tau under 3 ns} 470 1090 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 1100 0 0 {name=Minvp4 W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=pfet_01v8}
-C {lab_pin.sym} 820 1130 0 1 {name=l69 sig_type=std_logic lab=gate4}
-C {lab_pin.sym} 780 1100 0 0 {name=l70 sig_type=std_logic lab=trim4}
-C {lab_pin.sym} 820 1070 0 1 {name=l71 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 820 1100 0 1 {name=l72 sig_type=std_logic lab=vdd}
-T {minimum inverter} 870 1090 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 1100 0 0 {name=Minvn4 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=nfet_01v8}
-C {lab_pin.sym} 1220 1070 0 1 {name=l73 sig_type=std_logic lab=gate4}
-C {lab_pin.sym} 1180 1100 0 0 {name=l74 sig_type=std_logic lab=trim4}
-C {lab_pin.sym} 1220 1130 0 1 {name=l75 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1220 1100 0 1 {name=l76 sig_type=std_logic lab=vss}
-T {minimum inverter} 1270 1090 0 0 0.2 0.2 {}
+C {devices/iopin.sym} 100 -240 0 1 {name=p1 lab=integ}
+C {devices/iopin.sym} 220 -390 0 1 {name=p2 lab=vrst}
+C {devices/ipin.sym} 200 -330 0 0 {name=p3 lab=rst_b}
+C {devices/ipin.sym} -1180 -230 0 0 {name=p4 lab=trim0}
+C {devices/ipin.sym} -980 -230 0 0 {name=p5 lab=trim1}
+C {devices/ipin.sym} -780 -230 0 0 {name=p6 lab=trim2}
+C {devices/ipin.sym} -580 -230 0 0 {name=p7 lab=trim3}
+C {devices/ipin.sym} -380 -230 0 0 {name=p8 lab=trim4}
+C {devices/iopin.sym} -1180 -440 0 1 {name=p9 lab=vdd}
+C {devices/iopin.sym} -1180 40 0 1 {name=p10 lab=vss}
+N -1080 -440 -1080 -400 {lab=vdd}
+N -1080 -400 -1080 -370 {lab=vdd}
+N -1080 -340 -1040 -340 {lab=vdd}
+N -1040 -340 -1040 -400 {lab=vdd}
+N -1080 -400 -1040 -400 {lab=vdd}
+N -1080 -130 -1080 -100 {lab=vss}
+N -1080 -100 -1080 40 {lab=vss}
+N -1080 -160 -1040 -160 {lab=vss}
+N -1040 -160 -1040 -100 {lab=vss}
+N -1080 -100 -1040 -100 {lab=vss}
+N -1120 -340 -1140 -340 {lab=trim0}
+N -1140 -340 -1140 -230 {lab=trim0}
+N -1140 -230 -1140 -160 {lab=trim0}
+N -1140 -160 -1120 -160 {lab=trim0}
+N -1180 -230 -1140 -230 {lab=trim0}
+N -1080 -310 -1080 -270 {lab=gate0}
+N -1080 -270 -1080 -190 {lab=gate0}
+N -1080 -270 -1000 -270 {lab=gate0}
+N -880 -440 -880 -400 {lab=vdd}
+N -880 -400 -880 -370 {lab=vdd}
+N -880 -340 -840 -340 {lab=vdd}
+N -840 -340 -840 -400 {lab=vdd}
+N -880 -400 -840 -400 {lab=vdd}
+N -880 -130 -880 -100 {lab=vss}
+N -880 -100 -880 40 {lab=vss}
+N -880 -160 -840 -160 {lab=vss}
+N -840 -160 -840 -100 {lab=vss}
+N -880 -100 -840 -100 {lab=vss}
+N -920 -340 -940 -340 {lab=trim1}
+N -940 -340 -940 -230 {lab=trim1}
+N -940 -230 -940 -160 {lab=trim1}
+N -940 -160 -920 -160 {lab=trim1}
+N -980 -230 -940 -230 {lab=trim1}
+N -880 -310 -880 -270 {lab=gate1}
+N -880 -270 -880 -190 {lab=gate1}
+N -880 -270 -800 -270 {lab=gate1}
+N -680 -440 -680 -400 {lab=vdd}
+N -680 -400 -680 -370 {lab=vdd}
+N -680 -340 -640 -340 {lab=vdd}
+N -640 -340 -640 -400 {lab=vdd}
+N -680 -400 -640 -400 {lab=vdd}
+N -680 -130 -680 -100 {lab=vss}
+N -680 -100 -680 40 {lab=vss}
+N -680 -160 -640 -160 {lab=vss}
+N -640 -160 -640 -100 {lab=vss}
+N -680 -100 -640 -100 {lab=vss}
+N -720 -340 -740 -340 {lab=trim2}
+N -740 -340 -740 -230 {lab=trim2}
+N -740 -230 -740 -160 {lab=trim2}
+N -740 -160 -720 -160 {lab=trim2}
+N -780 -230 -740 -230 {lab=trim2}
+N -680 -310 -680 -270 {lab=gate2}
+N -680 -270 -680 -190 {lab=gate2}
+N -680 -270 -600 -270 {lab=gate2}
+N -480 -440 -480 -400 {lab=vdd}
+N -480 -400 -480 -370 {lab=vdd}
+N -480 -340 -440 -340 {lab=vdd}
+N -440 -340 -440 -400 {lab=vdd}
+N -480 -400 -440 -400 {lab=vdd}
+N -480 -130 -480 -100 {lab=vss}
+N -480 -100 -480 40 {lab=vss}
+N -480 -160 -440 -160 {lab=vss}
+N -440 -160 -440 -100 {lab=vss}
+N -480 -100 -440 -100 {lab=vss}
+N -520 -340 -540 -340 {lab=trim3}
+N -540 -340 -540 -230 {lab=trim3}
+N -540 -230 -540 -160 {lab=trim3}
+N -540 -160 -520 -160 {lab=trim3}
+N -580 -230 -540 -230 {lab=trim3}
+N -480 -310 -480 -270 {lab=gate3}
+N -480 -270 -480 -190 {lab=gate3}
+N -480 -270 -400 -270 {lab=gate3}
+N -280 -440 -280 -400 {lab=vdd}
+N -280 -400 -280 -370 {lab=vdd}
+N -280 -340 -240 -340 {lab=vdd}
+N -240 -340 -240 -400 {lab=vdd}
+N -280 -400 -240 -400 {lab=vdd}
+N -280 -130 -280 -100 {lab=vss}
+N -280 -100 -280 40 {lab=vss}
+N -280 -160 -240 -160 {lab=vss}
+N -240 -160 -240 -100 {lab=vss}
+N -280 -100 -240 -100 {lab=vss}
+N -320 -340 -340 -340 {lab=trim4}
+N -340 -340 -340 -230 {lab=trim4}
+N -340 -230 -340 -160 {lab=trim4}
+N -340 -160 -320 -160 {lab=trim4}
+N -380 -230 -340 -230 {lab=trim4}
+N -280 -310 -280 -270 {lab=gate4}
+N -280 -270 -280 -190 {lab=gate4}
+N -280 -270 -200 -270 {lab=gate4}
+N 140 -240 140 -120 {lab=integ}
+N 140 -60 140 40 {lab=vss}
+N 200 -330 240 -330 {lab=rst_b}
+N 280 -360 280 -390 {lab=vrst}
+N 280 -390 220 -390 {lab=vrst}
+N 280 -300 280 -240 {lab=integ}
+N 280 -330 360 -330 {lab=vdd}
+N 360 -330 360 -440 {lab=vdd}
+N 480 -240 480 -200 {lab=integ}
+N 480 -140 480 -110 {lab=top0}
+N 480 -110 480 -80 {lab=top0}
+N 480 -20 480 40 {lab=vss}
+N 480 -170 560 -170 {lab=vdd}
+N 740 -240 740 -200 {lab=integ}
+N 740 -140 740 -110 {lab=top1}
+N 740 -110 740 -80 {lab=top1}
+N 740 -20 740 40 {lab=vss}
+N 740 -170 820 -170 {lab=vdd}
+N 1000 -240 1000 -200 {lab=integ}
+N 1000 -140 1000 -110 {lab=top2}
+N 1000 -110 1000 -80 {lab=top2}
+N 1000 -20 1000 40 {lab=vss}
+N 1000 -170 1080 -170 {lab=vdd}
+N 1260 -240 1260 -200 {lab=integ}
+N 1260 -140 1260 -110 {lab=top3}
+N 1260 -110 1260 -80 {lab=top3}
+N 1260 -20 1260 40 {lab=vss}
+N 1260 -170 1340 -170 {lab=vdd}
+N 1520 -240 1520 -200 {lab=integ}
+N 1520 -140 1520 -110 {lab=top4}
+N 1520 -110 1520 -80 {lab=top4}
+N 1520 -20 1520 40 {lab=vss}
+N 1520 -170 1600 -170 {lab=vdd}
+N -1180 -440 -1080 -440 {lab=vdd}
+N -1080 -440 -880 -440 {lab=vdd}
+N -880 -440 -680 -440 {lab=vdd}
+N -680 -440 -480 -440 {lab=vdd}
+N -480 -440 -280 -440 {lab=vdd}
+N -280 -440 360 -440 {lab=vdd}
+N -1180 40 -1080 40 {lab=vss}
+N -1080 40 -880 40 {lab=vss}
+N -880 40 -680 40 {lab=vss}
+N -680 40 -480 40 {lab=vss}
+N -480 40 -280 40 {lab=vss}
+N -280 40 140 40 {lab=vss}
+N 140 40 480 40 {lab=vss}
+N 480 40 740 40 {lab=vss}
+N 740 40 1000 40 {lab=vss}
+N 1000 40 1260 40 {lab=vss}
+N 1260 40 1520 40 {lab=vss}
+N 100 -240 140 -240 {lab=integ}
+N 140 -240 280 -240 {lab=integ}
+N 280 -240 480 -240 {lab=integ}
+N 480 -240 740 -240 {lab=integ}
+N 740 -240 1000 -240 {lab=integ}
+N 1000 -240 1260 -240 {lab=integ}
+N 1260 -240 1520 -240 {lab=integ}
+T {balpfm_capbank.sch: integration capacitor, binary trim and reset switch} -1180 -560 0 0 0.4 0.4 {}
+T {trim inverters} -1140 -500 0 0 0.3 0.3 {}
+T {integration capacitor, reset switch and trim bits} 100 -500 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} -1100 -340 0 0 {name=Minvp0 W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=pfet_01v8}
+C {sky130_fd_pr/nfet_01v8.sym} -1100 -160 0 0 {name=Minvn0 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=nfet_01v8}
+C {devices/lab_pin.sym} -1000 -270 0 1 {name=lg0 sig_type=std_logic lab=gate0}
+C {sky130_fd_pr/pfet_01v8.sym} -900 -340 0 0 {name=Minvp1 W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=pfet_01v8}
+C {sky130_fd_pr/nfet_01v8.sym} -900 -160 0 0 {name=Minvn1 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=nfet_01v8}
+C {devices/lab_pin.sym} -800 -270 0 1 {name=lg1 sig_type=std_logic lab=gate1}
+C {sky130_fd_pr/pfet_01v8.sym} -700 -340 0 0 {name=Minvp2 W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=pfet_01v8}
+C {sky130_fd_pr/nfet_01v8.sym} -700 -160 0 0 {name=Minvn2 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=nfet_01v8}
+C {devices/lab_pin.sym} -600 -270 0 1 {name=lg2 sig_type=std_logic lab=gate2}
+C {sky130_fd_pr/pfet_01v8.sym} -500 -340 0 0 {name=Minvp3 W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=pfet_01v8}
+C {sky130_fd_pr/nfet_01v8.sym} -500 -160 0 0 {name=Minvn3 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=nfet_01v8}
+C {devices/lab_pin.sym} -400 -270 0 1 {name=lg3 sig_type=std_logic lab=gate3}
+C {sky130_fd_pr/pfet_01v8.sym} -300 -340 0 0 {name=Minvp4 W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=pfet_01v8}
+C {sky130_fd_pr/nfet_01v8.sym} -300 -160 0 0 {name=Minvn4 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=nfet_01v8}
+C {devices/lab_pin.sym} -200 -270 0 1 {name=lg4 sig_type=std_logic lab=gate4}
+T {minimum inverters} -1140 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 140 -90 0 0 {name=Cmain model=cap_mim_m3_1 W=10.23 L=10.23 MF=1 spiceprefix=X}
+T {centres the trim range between ss_cold and ff_hot} 100 60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 260 -330 0 0 {name=Mrst W=4 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=pfet_01v8_lvt}
+T {settles 0.1 % of 0.3 V in 20 ns with 2 kOhm source} 380 -340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 460 -170 0 0 {name=Msw0 W=0.42 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=pfet_01v8_lvt}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 480 -50 0 0 {name=Ctrim0 model=cap_mim_m3_1 W=1.0 L=1.0 MF=1 spiceprefix=X}
+C {devices/lab_wire.sym} 480 -110 0 1 {name=lt0 sig_type=std_logic lab=top0}
+C {devices/lab_pin.sym} 440 -170 0 0 {name=lsg0 sig_type=std_logic lab=gate0}
+C {devices/lab_pin.sym} 560 -170 0 1 {name=lsb0 sig_type=std_logic lab=vdd}
+T {1.0 um, capm minimum: 4.9 fF LSB with its switch} 450 60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 720 -170 0 0 {name=Msw1 W=0.42 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=pfet_01v8_lvt}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 740 -50 0 0 {name=Ctrim1 model=cap_mim_m3_1 W=1.805 L=1.805 MF=1 spiceprefix=X}
+C {devices/lab_wire.sym} 740 -110 0 1 {name=lt1 sig_type=std_logic lab=top1}
+C {devices/lab_pin.sym} 700 -170 0 0 {name=lsg1 sig_type=std_logic lab=gate1}
+C {devices/lab_pin.sym} 820 -170 0 1 {name=lsb1 sig_type=std_logic lab=vdd}
+T {2 LSB less the switch} 710 60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 980 -170 0 0 {name=Msw2 W=0.42 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=pfet_01v8_lvt}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 -50 0 0 {name=Ctrim2 model=cap_mim_m3_1 W=2.79 L=2.79 MF=1 spiceprefix=X}
+C {devices/lab_wire.sym} 1000 -110 0 1 {name=lt2 sig_type=std_logic lab=top2}
+C {devices/lab_pin.sym} 960 -170 0 0 {name=lsg2 sig_type=std_logic lab=gate2}
+C {devices/lab_pin.sym} 1080 -170 0 1 {name=lsb2 sig_type=std_logic lab=vdd}
+T {4 LSB less the switch} 970 60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1240 -170 0 0 {name=Msw3 W=0.5 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=pfet_01v8_lvt}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1260 -50 0 0 {name=Ctrim3 model=cap_mim_m3_1 W=4.12 L=4.12 MF=1 spiceprefix=X}
+C {devices/lab_wire.sym} 1260 -110 0 1 {name=lt3 sig_type=std_logic lab=top3}
+C {devices/lab_pin.sym} 1220 -170 0 0 {name=lsg3 sig_type=std_logic lab=gate3}
+C {devices/lab_pin.sym} 1340 -170 0 1 {name=lsb3 sig_type=std_logic lab=vdd}
+T {8 LSB less the switch} 1230 60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 -170 0 0 {name=Msw4 W=1 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=pfet_01v8_lvt}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1520 -50 0 0 {name=Ctrim4 model=cap_mim_m3_1 W=5.93 L=5.93 MF=1 spiceprefix=X}
+C {devices/lab_wire.sym} 1520 -110 0 1 {name=lt4 sig_type=std_logic lab=top4}
+C {devices/lab_pin.sym} 1480 -170 0 0 {name=lsg4 sig_type=std_logic lab=gate4}
+C {devices/lab_pin.sym} 1600 -170 0 1 {name=lsb4 sig_type=std_logic lab=vdd}
+T {16 LSB less the switch} 1490 60 0 0 0.2 0.2 {}
+T {LVT switches conduct at 0.75 V, tau under 3 ns} 460 -300 0 0 0.2 0.2 {}
