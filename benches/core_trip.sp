@@ -57,7 +57,7 @@ Ccnt     cnt      0        5f
 * vdd/2; the slope of integ there is printed beside the delay
 * ----------------------------------------------------------------------------
 .control
-tran 1n 2.5u
+tran 1n 4u
 meas tran tcross when v(xcore.integ)=0.75 fall=3
 let tstart = tcross - 20n
 meas tran vbefore find v(xcore.integ) at=$&tstart

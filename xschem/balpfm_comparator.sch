@@ -7,15 +7,17 @@ E {}
 T {========================================================================
 balpfm_comparator.sch
 Self-biased complementary comparator for the integration node
-========================================================================} -300 -1150 0 0 0.4 0.4 {}
-C {ipin.sym} -300 -900 0 0 {name=p1 lab=inp}
-C {ipin.sym} -300 -850 0 0 {name=p2 lab=inn}
-C {opin.sym} -300 -800 0 0 {name=p3 lab=trip}
-C {iopin.sym} -300 -750 0 0 {name=p4 lab=vdd}
-C {iopin.sym} -300 -700 0 0 {name=p5 lab=vss}
-T {Bazes input stage} 0 -1000 0 0 0.3 0.3 {}
-T {inn drives the bias side (M1, M3), which keeps the load on integ low.} 0 -960 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -900 0 0 {name=M6
+========================================================================} -160 -1420 0 0 0.4 0.4 {}
+C {ipin.sym} 840 -710 0 1 {name=p1 lab=inp}
+C {ipin.sym} -60 -710 0 0 {name=p2 lab=inn}
+C {opin.sym} 2760 -710 0 0 {name=p3 lab=trip}
+C {iopin.sym} -160 -1100 0 1 {name=p4 lab=vdd}
+C {iopin.sym} -160 -200 0 1 {name=p5 lab=vss}
+N -160 -1100 2800 -1100 {}
+N -160 -200 2800 -200 {}
+T {Bazes input stage} 0 -1240 0 0 0.3 0.3 {}
+T {inn drives the bias side (M1, M3), which keeps the load on integ low.} 0 -1200 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 420 -1000 0 0 {name=M6
 L=1
 W=0.8
 nf=1
@@ -29,12 +31,14 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 220 -870 0 0 {name=l1 sig_type=std_logic lab=ps}
-C {lab_pin.sym} 220 -930 0 0 {name=l2 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 180 -900 0 0 {name=l3 sig_type=std_logic lab=vb}
-C {lab_pin.sym} 220 -900 0 0 {name=l4 sig_type=std_logic lab=vdd}
-T {P tail, short to keep vb load small} 240 -920 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 -700 0 0 {name=M3
+N 440 -1030 440 -1100 {}
+N 440 -970 440 -930 {}
+N 220 -930 620 -930 {}
+C {lab_wire.sym} 500 -930 0 0 {name=l1 sig_type=std_logic lab=ps}
+C {lab_pin.sym} 400 -1000 0 0 {name=l2 sig_type=std_logic lab=vb}
+N 440 -1000 440 -1030 {}
+T {P tail, short to keep vb load small} 560 -1010 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -860 0 0 {name=M3
 L=1.8
 W=17.8
 nf=4
@@ -48,12 +52,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 120 -670 0 0 {name=l5 sig_type=std_logic lab=vb}
-C {lab_pin.sym} 120 -730 0 0 {name=l6 sig_type=std_logic lab=ps}
-C {lab_pin.sym} 80 -700 0 0 {name=l7 sig_type=std_logic lab=inn}
-C {lab_pin.sym} 120 -700 0 0 {name=l8 sig_type=std_logic lab=vdd}
-T {32 um2 in 4 fingers, offset sigma near 2 mV} 140 -720 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -700 0 0 {name=M4
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 640 -860 0 1 {name=M4
 L=1.8
 W=17.8
 nf=4
@@ -67,12 +66,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 420 -670 0 0 {name=l9 sig_type=std_logic lab=out}
-C {lab_pin.sym} 420 -730 0 0 {name=l10 sig_type=std_logic lab=ps}
-C {lab_pin.sym} 380 -700 0 0 {name=l11 sig_type=std_logic lab=inp}
-C {lab_pin.sym} 420 -700 0 0 {name=l12 sig_type=std_logic lab=vdd}
-T {matched to M3} 440 -720 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 -500 0 0 {name=M1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 -560 0 0 {name=M1
 L=1.4
 W=16.8
 nf=4
@@ -86,12 +80,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 120 -530 0 0 {name=l13 sig_type=std_logic lab=vb}
-C {lab_pin.sym} 120 -470 0 0 {name=l14 sig_type=std_logic lab=ns}
-C {lab_pin.sym} 80 -500 0 0 {name=l15 sig_type=std_logic lab=inn}
-C {lab_pin.sym} 120 -500 0 0 {name=l16 sig_type=std_logic lab=vss}
-T {23.5 um2 in 4 fingers for offset} 140 -520 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 -500 0 0 {name=M2
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 640 -560 0 1 {name=M2
 L=1.4
 W=16.8
 nf=4
@@ -105,12 +94,41 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 420 -530 0 0 {name=l17 sig_type=std_logic lab=out}
-C {lab_pin.sym} 420 -470 0 0 {name=l18 sig_type=std_logic lab=ns}
-C {lab_pin.sym} 380 -500 0 0 {name=l19 sig_type=std_logic lab=inp}
-C {lab_pin.sym} 420 -500 0 0 {name=l20 sig_type=std_logic lab=vss}
-T {matched to M1} 440 -520 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 -300 0 0 {name=M5
+N 220 -890 220 -930 {}
+N 220 -830 220 -710 {}
+N 220 -710 220 -590 {}
+N 220 -530 220 -470 {}
+N 620 -890 620 -930 {}
+N 620 -830 620 -710 {}
+N 620 -710 620 -590 {}
+N 620 -530 620 -470 {}
+N 220 -860 320 -860 {}
+C {lab_pin.sym} 320 -860 0 1 {name=l3 sig_type=std_logic lab=vdd}
+N 220 -560 320 -560 {}
+C {lab_pin.sym} 320 -560 0 1 {name=l4 sig_type=std_logic lab=vss}
+N 620 -860 520 -860 {}
+C {lab_pin.sym} 520 -860 0 0 {name=l5 sig_type=std_logic lab=vdd}
+N 620 -560 520 -560 {}
+C {lab_pin.sym} 520 -560 0 0 {name=l6 sig_type=std_logic lab=vss}
+N 220 -710 280 -710 {}
+C {lab_pin.sym} 280 -710 0 1 {name=l7 sig_type=std_logic lab=vb}
+N 620 -710 560 -710 {}
+C {lab_pin.sym} 560 -710 0 0 {name=l8 sig_type=std_logic lab=out}
+N 180 -860 140 -860 {}
+N 140 -860 140 -560 {}
+N 140 -560 180 -560 {}
+N -60 -710 140 -710 {}
+N 660 -860 700 -860 {}
+N 700 -860 700 -560 {}
+N 700 -560 660 -560 {}
+N 700 -710 840 -710 {}
+T {32 um2 in 4 fingers, offset sigma near 2 mV} 230 -820 0 0 0.2 0.2 {}
+T {matched to M3} 610 -820 0 1 0.2 0.2 {}
+T {23.5 um2 in 4 fingers for offset} 230 -520 0 0 0.2 0.2 {}
+T {matched to M1} 610 -520 0 1 0.2 0.2 {}
+N 220 -470 620 -470 {}
+C {lab_wire.sym} 500 -470 0 0 {name=l9 sig_type=std_logic lab=ns}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 420 -380 0 0 {name=M5
 L=1.05
 W=0.42
 nf=1
@@ -124,142 +142,149 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 220 -330 0 0 {name=l21 sig_type=std_logic lab=ns}
-C {lab_pin.sym} 220 -270 0 0 {name=l22 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 180 -300 0 0 {name=l23 sig_type=std_logic lab=vb}
-C {lab_pin.sym} 220 -300 0 0 {name=l24 sig_type=std_logic lab=vss}
-T {N tail, 4.5 uA idle at tt} 240 -320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 650 -600 0 0 {name=R1
+N 440 -410 440 -470 {}
+N 440 -350 440 -200 {}
+C {lab_pin.sym} 400 -380 0 0 {name=l10 sig_type=std_logic lab=vb}
+N 440 -380 440 -350 {}
+T {N tail, 4.5 uA idle at tt} 560 -390 0 0 0.2 0.2 {}
+T {Feedback resistor} 1000 -1240 0 0 0.3 0.3 {}
+T {440 kOhm in 16 bars of high_po: gain near 10} 1000 -1200 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1040 -380 0 0 {name=R1
 L=27
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 650 -630 0 0 {name=lr0a sig_type=std_logic lab=r1}
-C {lab_pin.sym} 650 -570 0 0 {name=lr0b sig_type=std_logic lab=vb}
-C {lab_pin.sym} 630 -600 0 0 {name=lr0c sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po_0p35.sym} 710 -600 0 0 {name=R2
+C {sky130_fd_pr/res_high_po_0p35.sym} 1240 -380 2 1 {name=R16
 L=27
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 710 -630 0 0 {name=lr1a sig_type=std_logic lab=r2}
-C {lab_pin.sym} 710 -570 0 0 {name=lr1b sig_type=std_logic lab=r1}
-C {lab_pin.sym} 690 -600 0 0 {name=lr1c sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po_0p35.sym} 770 -600 0 0 {name=R3
+N 1020 -380 1000 -380 {}
+N 1220 -380 1200 -380 {}
+N 1040 -410 1040 -430 {}
+C {lab_wire.sym} 1040 -420 0 0 {name=l11 sig_type=std_logic lab=r1}
+N 1240 -410 1240 -430 {}
+C {lab_wire.sym} 1240 -420 0 0 {name=l12 sig_type=std_logic lab=r15}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1040 -460 0 0 {name=R2
 L=27
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 770 -630 0 0 {name=lr2a sig_type=std_logic lab=r3}
-C {lab_pin.sym} 770 -570 0 0 {name=lr2b sig_type=std_logic lab=r2}
-C {lab_pin.sym} 750 -600 0 0 {name=lr2c sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po_0p35.sym} 830 -600 0 0 {name=R4
+C {sky130_fd_pr/res_high_po_0p35.sym} 1240 -460 2 1 {name=R15
 L=27
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 830 -630 0 0 {name=lr3a sig_type=std_logic lab=r4}
-C {lab_pin.sym} 830 -570 0 0 {name=lr3b sig_type=std_logic lab=r3}
-C {lab_pin.sym} 810 -600 0 0 {name=lr3c sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po_0p35.sym} 890 -600 0 0 {name=R5
+N 1020 -460 1000 -460 {}
+N 1220 -460 1200 -460 {}
+N 1040 -490 1040 -510 {}
+C {lab_wire.sym} 1040 -500 0 0 {name=l13 sig_type=std_logic lab=r2}
+N 1240 -490 1240 -510 {}
+C {lab_wire.sym} 1240 -500 0 0 {name=l14 sig_type=std_logic lab=r14}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1040 -540 0 0 {name=R3
 L=27
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 890 -630 0 0 {name=lr4a sig_type=std_logic lab=r5}
-C {lab_pin.sym} 890 -570 0 0 {name=lr4b sig_type=std_logic lab=r4}
-C {lab_pin.sym} 870 -600 0 0 {name=lr4c sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po_0p35.sym} 950 -600 0 0 {name=R6
+C {sky130_fd_pr/res_high_po_0p35.sym} 1240 -540 2 1 {name=R14
 L=27
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 950 -630 0 0 {name=lr5a sig_type=std_logic lab=r6}
-C {lab_pin.sym} 950 -570 0 0 {name=lr5b sig_type=std_logic lab=r5}
-C {lab_pin.sym} 930 -600 0 0 {name=lr5c sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1010 -600 0 0 {name=R7
+N 1020 -540 1000 -540 {}
+N 1220 -540 1200 -540 {}
+N 1040 -570 1040 -590 {}
+C {lab_wire.sym} 1040 -580 0 0 {name=l15 sig_type=std_logic lab=r3}
+N 1240 -570 1240 -590 {}
+C {lab_wire.sym} 1240 -580 0 0 {name=l16 sig_type=std_logic lab=r13}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1040 -620 0 0 {name=R4
 L=27
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 1010 -630 0 0 {name=lr6a sig_type=std_logic lab=r7}
-C {lab_pin.sym} 1010 -570 0 0 {name=lr6b sig_type=std_logic lab=r6}
-C {lab_pin.sym} 990 -600 0 0 {name=lr6c sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1070 -600 0 0 {name=R8
+C {sky130_fd_pr/res_high_po_0p35.sym} 1240 -620 2 1 {name=R13
 L=27
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 1070 -630 0 0 {name=lr7a sig_type=std_logic lab=r8}
-C {lab_pin.sym} 1070 -570 0 0 {name=lr7b sig_type=std_logic lab=r7}
-C {lab_pin.sym} 1050 -600 0 0 {name=lr7c sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po_0p35.sym} 650 -420 0 0 {name=R9
+N 1020 -620 1000 -620 {}
+N 1220 -620 1200 -620 {}
+N 1040 -650 1040 -670 {}
+C {lab_wire.sym} 1040 -660 0 0 {name=l17 sig_type=std_logic lab=r4}
+N 1240 -650 1240 -670 {}
+C {lab_wire.sym} 1240 -660 0 0 {name=l18 sig_type=std_logic lab=r12}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1040 -700 0 0 {name=R5
 L=27
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 650 -450 0 0 {name=lr8a sig_type=std_logic lab=r9}
-C {lab_pin.sym} 650 -390 0 0 {name=lr8b sig_type=std_logic lab=r8}
-C {lab_pin.sym} 630 -420 0 0 {name=lr8c sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po_0p35.sym} 710 -420 0 0 {name=R10
+C {sky130_fd_pr/res_high_po_0p35.sym} 1240 -700 2 1 {name=R12
 L=27
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 710 -450 0 0 {name=lr9a sig_type=std_logic lab=r10}
-C {lab_pin.sym} 710 -390 0 0 {name=lr9b sig_type=std_logic lab=r9}
-C {lab_pin.sym} 690 -420 0 0 {name=lr9c sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po_0p35.sym} 770 -420 0 0 {name=R11
+N 1020 -700 1000 -700 {}
+N 1220 -700 1200 -700 {}
+N 1040 -730 1040 -750 {}
+C {lab_wire.sym} 1040 -740 0 0 {name=l19 sig_type=std_logic lab=r5}
+N 1240 -730 1240 -750 {}
+C {lab_wire.sym} 1240 -740 0 0 {name=l20 sig_type=std_logic lab=r11}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1040 -780 0 0 {name=R6
 L=27
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 770 -450 0 0 {name=lr10a sig_type=std_logic lab=r11}
-C {lab_pin.sym} 770 -390 0 0 {name=lr10b sig_type=std_logic lab=r10}
-C {lab_pin.sym} 750 -420 0 0 {name=lr10c sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po_0p35.sym} 830 -420 0 0 {name=R12
+C {sky130_fd_pr/res_high_po_0p35.sym} 1240 -780 2 1 {name=R11
 L=27
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 830 -450 0 0 {name=lr11a sig_type=std_logic lab=r12}
-C {lab_pin.sym} 830 -390 0 0 {name=lr11b sig_type=std_logic lab=r11}
-C {lab_pin.sym} 810 -420 0 0 {name=lr11c sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po_0p35.sym} 890 -420 0 0 {name=R13
+N 1020 -780 1000 -780 {}
+N 1220 -780 1200 -780 {}
+N 1040 -810 1040 -830 {}
+C {lab_wire.sym} 1040 -820 0 0 {name=l21 sig_type=std_logic lab=r6}
+N 1240 -810 1240 -830 {}
+C {lab_wire.sym} 1240 -820 0 0 {name=l22 sig_type=std_logic lab=r10}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1040 -860 0 0 {name=R7
 L=27
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 890 -450 0 0 {name=lr12a sig_type=std_logic lab=r13}
-C {lab_pin.sym} 890 -390 0 0 {name=lr12b sig_type=std_logic lab=r12}
-C {lab_pin.sym} 870 -420 0 0 {name=lr12c sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po_0p35.sym} 950 -420 0 0 {name=R14
+C {sky130_fd_pr/res_high_po_0p35.sym} 1240 -860 2 1 {name=R10
 L=27
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 950 -450 0 0 {name=lr13a sig_type=std_logic lab=r14}
-C {lab_pin.sym} 950 -390 0 0 {name=lr13b sig_type=std_logic lab=r13}
-C {lab_pin.sym} 930 -420 0 0 {name=lr13c sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1010 -420 0 0 {name=R15
+N 1020 -860 1000 -860 {}
+N 1220 -860 1200 -860 {}
+N 1040 -890 1040 -910 {}
+C {lab_wire.sym} 1040 -900 0 0 {name=l23 sig_type=std_logic lab=r7}
+N 1240 -890 1240 -910 {}
+C {lab_wire.sym} 1240 -900 0 0 {name=l24 sig_type=std_logic lab=r9}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1040 -940 0 0 {name=R8
 L=27
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 1010 -450 0 0 {name=lr14a sig_type=std_logic lab=r15}
-C {lab_pin.sym} 1010 -390 0 0 {name=lr14b sig_type=std_logic lab=r14}
-C {lab_pin.sym} 990 -420 0 0 {name=lr14c sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1070 -420 0 0 {name=R16
+C {sky130_fd_pr/res_high_po_0p35.sym} 1240 -940 2 1 {name=R9
 L=27
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 1070 -450 0 0 {name=lr15a sig_type=std_logic lab=out}
-C {lab_pin.sym} 1070 -390 0 0 {name=lr15b sig_type=std_logic lab=r15}
-C {lab_pin.sym} 1050 -420 0 0 {name=lr15c sig_type=std_logic lab=vss}
-T {440 kOhm in 16 bars of high_po: gain near 10} 650 -680 0 0 0.2 0.2 {}
-T {Second stage} 900 -1000 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 -900 0 0 {name=M7
+N 1020 -940 1000 -940 {}
+N 1220 -940 1200 -940 {}
+N 1040 -970 1040 -1000 {}
+N 1040 -1000 1240 -1000 {}
+N 1240 -1000 1240 -970 {}
+C {lab_wire.sym} 1140 -1000 0 0 {name=l25 sig_type=std_logic lab=r8}
+N 1000 -940 1000 -200 {}
+N 1200 -940 1200 -200 {}
+N 1040 -350 1040 -310 {}
+C {lab_pin.sym} 1040 -310 0 1 {name=l26 sig_type=std_logic lab=vb}
+N 1240 -350 1240 -310 {}
+C {lab_pin.sym} 1240 -310 0 1 {name=l27 sig_type=std_logic lab=out}
+T {Second stage} 1520 -1240 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1740 -1000 0 0 {name=M7
 L=1
 W=2
 nf=1
@@ -273,12 +298,14 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 1020 -870 0 0 {name=l28 sig_type=std_logic lab=s2}
-C {lab_pin.sym} 1020 -930 0 0 {name=l29 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 980 -900 0 0 {name=l30 sig_type=std_logic lab=vb}
-C {lab_pin.sym} 1020 -900 0 0 {name=l31 sig_type=std_logic lab=vdd}
-T {tail from vb, idles at zero} 1040 -920 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 -700 0 0 {name=M8
+N 1760 -1030 1760 -1100 {}
+N 1760 -970 1760 -930 {}
+N 1580 -930 1880 -930 {}
+C {lab_wire.sym} 1820 -930 0 0 {name=l28 sig_type=std_logic lab=s2}
+C {lab_pin.sym} 1720 -1000 0 0 {name=l29 sig_type=std_logic lab=vb}
+N 1760 -1000 1760 -1030 {}
+T {tail from vb, idles at zero} 1880 -1010 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1560 -860 0 0 {name=M8
 L=0.8
 W=0.8
 nf=1
@@ -292,12 +319,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 920 -670 0 0 {name=l32 sig_type=std_logic lab=m2}
-C {lab_pin.sym} 920 -730 0 0 {name=l33 sig_type=std_logic lab=s2}
-C {lab_pin.sym} 880 -700 0 0 {name=l34 sig_type=std_logic lab=out}
-C {lab_pin.sym} 920 -700 0 0 {name=l35 sig_type=std_logic lab=vdd}
-T {small gate load on out} 940 -720 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 -700 0 0 {name=M9
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1900 -860 0 1 {name=M9
 L=0.8
 W=0.8
 nf=1
@@ -311,12 +333,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 1220 -670 0 0 {name=l36 sig_type=std_logic lab=o2}
-C {lab_pin.sym} 1220 -730 0 0 {name=l37 sig_type=std_logic lab=s2}
-C {lab_pin.sym} 1180 -700 0 0 {name=l38 sig_type=std_logic lab=vb}
-C {lab_pin.sym} 1220 -700 0 0 {name=l39 sig_type=std_logic lab=vdd}
-T {matched to M8} 1240 -720 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 -500 0 0 {name=M10
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 -560 0 1 {name=M10
 L=1
 W=0.42
 nf=1
@@ -330,12 +347,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 920 -530 0 0 {name=l40 sig_type=std_logic lab=m2}
-C {lab_pin.sym} 920 -470 0 0 {name=l41 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 880 -500 0 0 {name=l42 sig_type=std_logic lab=m2}
-C {lab_pin.sym} 920 -500 0 0 {name=l43 sig_type=std_logic lab=vss}
-T {small mirror, fast m2 pole} 940 -520 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 -500 0 0 {name=M11
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1860 -560 0 0 {name=M11
 L=1
 W=0.42
 nf=1
@@ -349,13 +361,34 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 1220 -530 0 0 {name=l44 sig_type=std_logic lab=o2}
-C {lab_pin.sym} 1220 -470 0 0 {name=l45 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1180 -500 0 0 {name=l46 sig_type=std_logic lab=m2}
-C {lab_pin.sym} 1220 -500 0 0 {name=l47 sig_type=std_logic lab=vss}
-T {matched to M10} 1240 -520 0 0 0.2 0.2 {}
-T {Output inverters} 1450 -1000 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 -700 0 0 {name=M12
+N 1580 -890 1580 -930 {}
+N 1580 -830 1580 -710 {}
+N 1580 -710 1580 -590 {}
+N 1580 -530 1580 -200 {}
+N 1880 -890 1880 -930 {}
+N 1880 -830 1880 -710 {}
+N 1880 -710 1880 -590 {}
+N 1880 -530 1880 -200 {}
+C {lab_pin.sym} 1540 -860 0 0 {name=l30 sig_type=std_logic lab=out}
+C {lab_pin.sym} 1920 -860 0 1 {name=l31 sig_type=std_logic lab=vb}
+N 1580 -860 1680 -860 {}
+C {lab_pin.sym} 1680 -860 0 1 {name=l32 sig_type=std_logic lab=vdd}
+N 1880 -860 1780 -860 {}
+C {lab_pin.sym} 1780 -860 0 0 {name=l33 sig_type=std_logic lab=vdd}
+N 1580 -560 1580 -530 {}
+N 1880 -560 1880 -530 {}
+N 1620 -560 1840 -560 {}
+N 1580 -650 1660 -650 {}
+N 1660 -650 1660 -560 {}
+C {lab_wire.sym} 1580 -710 0 0 {name=l34 sig_type=std_logic lab=m2}
+T {small gate load on out} 1590 -820 0 0 0.2 0.2 {}
+T {matched to M8} 1870 -820 0 1 0.2 0.2 {}
+T {small mirror, fast m2 pole} 1530 -520 0 1 0.2 0.2 {}
+T {matched to M10} 1930 -520 0 0 0.2 0.2 {}
+T {Output inverters} 2060 -1240 0 0 0.3 0.3 {}
+N 1880 -710 2060 -710 {}
+C {lab_wire.sym} 1940 -710 0 0 {name=l35 sig_type=std_logic lab=o2}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 -860 0 0 {name=M12
 L=0.15
 W=0.42
 nf=1
@@ -369,12 +402,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1520 -670 0 0 {name=l48 sig_type=std_logic lab=o3}
-C {lab_pin.sym} 1520 -730 0 0 {name=l49 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1480 -700 0 0 {name=l50 sig_type=std_logic lab=o2}
-C {lab_pin.sym} 1520 -700 0 0 {name=l51 sig_type=std_logic lab=vdd}
-T {minimum, sharpens o2} 1540 -720 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 -500 0 0 {name=M13
+C {sky130_fd_pr/nfet_01v8.sym} 2100 -560 0 0 {name=M13
 L=0.15
 W=0.42
 nf=1
@@ -388,12 +416,19 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1520 -530 0 0 {name=l52 sig_type=std_logic lab=o3}
-C {lab_pin.sym} 1520 -470 0 0 {name=l53 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1480 -500 0 0 {name=l54 sig_type=std_logic lab=o2}
-C {lab_pin.sym} 1520 -500 0 0 {name=l55 sig_type=std_logic lab=vss}
-T {minimum} 1540 -520 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1750 -700 0 0 {name=M14
+N 2120 -890 2120 -1100 {}
+N 2120 -530 2120 -200 {}
+N 2120 -830 2120 -590 {}
+N 2080 -860 2060 -860 {}
+N 2060 -860 2060 -560 {}
+N 2060 -560 2080 -560 {}
+N 2120 -860 2120 -890 {}
+N 2120 -560 2120 -530 {}
+N 2120 -710 2300 -710 {}
+C {lab_wire.sym} 2180 -710 0 0 {name=l36 sig_type=std_logic lab=o3}
+T {minimum, sharpens o2} 2130 -820 0 0 0.2 0.2 {}
+T {minimum} 2130 -520 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2340 -860 0 0 {name=M14
 L=0.15
 W=0.42
 nf=1
@@ -407,12 +442,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1770 -670 0 0 {name=l56 sig_type=std_logic lab=o4}
-C {lab_pin.sym} 1770 -730 0 0 {name=l57 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1730 -700 0 0 {name=l58 sig_type=std_logic lab=o3}
-C {lab_pin.sym} 1770 -700 0 0 {name=l59 sig_type=std_logic lab=vdd}
-T {minimum} 1790 -720 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1750 -500 0 0 {name=M15
+C {sky130_fd_pr/nfet_01v8.sym} 2340 -560 0 0 {name=M15
 L=0.15
 W=0.42
 nf=1
@@ -426,12 +456,19 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1770 -530 0 0 {name=l60 sig_type=std_logic lab=o4}
-C {lab_pin.sym} 1770 -470 0 0 {name=l61 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1730 -500 0 0 {name=l62 sig_type=std_logic lab=o3}
-C {lab_pin.sym} 1770 -500 0 0 {name=l63 sig_type=std_logic lab=vss}
-T {minimum} 1790 -520 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 -700 0 0 {name=M16
+N 2360 -890 2360 -1100 {}
+N 2360 -530 2360 -200 {}
+N 2360 -830 2360 -590 {}
+N 2320 -860 2300 -860 {}
+N 2300 -860 2300 -560 {}
+N 2300 -560 2320 -560 {}
+N 2360 -860 2360 -890 {}
+N 2360 -560 2360 -530 {}
+N 2360 -710 2540 -710 {}
+C {lab_wire.sym} 2420 -710 0 0 {name=l37 sig_type=std_logic lab=o4}
+T {minimum} 2370 -820 0 0 0.2 0.2 {}
+T {minimum} 2370 -520 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2580 -860 0 0 {name=M16
 L=0.15
 W=0.84
 nf=1
@@ -445,12 +482,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 2020 -670 0 0 {name=l64 sig_type=std_logic lab=trip}
-C {lab_pin.sym} 2020 -730 0 0 {name=l65 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1980 -700 0 0 {name=l66 sig_type=std_logic lab=o4}
-C {lab_pin.sym} 2020 -700 0 0 {name=l67 sig_type=std_logic lab=vdd}
-T {twice N, balanced edges into 5 fF} 2040 -720 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 -500 0 0 {name=M17
+C {sky130_fd_pr/nfet_01v8.sym} 2580 -560 0 0 {name=M17
 L=0.15
 W=0.42
 nf=1
@@ -464,90 +496,96 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 2020 -530 0 0 {name=l68 sig_type=std_logic lab=trip}
-C {lab_pin.sym} 2020 -470 0 0 {name=l69 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1980 -500 0 0 {name=l70 sig_type=std_logic lab=o4}
-C {lab_pin.sym} 2020 -500 0 0 {name=l71 sig_type=std_logic lab=vss}
-T {minimum} 2040 -520 0 0 0.2 0.2 {}
-T {Wire load estimates} 0 -180 0 0 0.3 0.3 {}
-C {devices/capa.sym} 0 -100 0 0 {name=C1
+N 2600 -890 2600 -1100 {}
+N 2600 -530 2600 -200 {}
+N 2600 -830 2600 -590 {}
+N 2560 -860 2540 -860 {}
+N 2540 -860 2540 -560 {}
+N 2540 -560 2560 -560 {}
+N 2600 -860 2600 -890 {}
+N 2600 -560 2600 -530 {}
+N 2600 -710 2760 -710 {}
+T {twice N, balanced edges into 5 fF} 2610 -820 0 0 0.2 0.2 {}
+T {minimum} 2610 -520 0 0 0.2 0.2 {}
+T {Wire load estimates} 0 -80 0 0 0.3 0.3 {}
+C {devices/capa.sym} 0 0 0 0 {name=C1
 m=1
 value=2f
 footprint=1206
 device="ceramic capacitor"
 lvs_ignore=open}
-C {lab_pin.sym} 0 -130 0 0 {name=l72 sig_type=std_logic lab=out}
-C {lab_pin.sym} 0 -70 0 0 {name=l73 sig_type=std_logic lab=vss}
-T {wire} 20 -110 0 0 0.2 0.2 {}
-C {devices/capa.sym} 200 -100 0 0 {name=C2
+C {lab_pin.sym} 0 -30 0 0 {name=l38 sig_type=std_logic lab=out}
+C {lab_pin.sym} 0 30 0 0 {name=l39 sig_type=std_logic lab=vss}
+T {wire} 20 -10 0 0 0.2 0.2 {}
+C {devices/capa.sym} 200 0 0 0 {name=C2
 m=1
 value=2f
 footprint=1206
 device="ceramic capacitor"
 lvs_ignore=open}
-C {lab_pin.sym} 200 -130 0 0 {name=l74 sig_type=std_logic lab=vb}
-C {lab_pin.sym} 200 -70 0 0 {name=l75 sig_type=std_logic lab=vss}
-T {wire} 220 -110 0 0 0.2 0.2 {}
-C {devices/capa.sym} 400 -100 0 0 {name=C3
+C {lab_pin.sym} 200 -30 0 0 {name=l40 sig_type=std_logic lab=vb}
+C {lab_pin.sym} 200 30 0 0 {name=l41 sig_type=std_logic lab=vss}
+T {wire} 220 -10 0 0 0.2 0.2 {}
+C {devices/capa.sym} 400 0 0 0 {name=C3
 m=1
 value=1f
 footprint=1206
 device="ceramic capacitor"
 lvs_ignore=open}
-C {lab_pin.sym} 400 -130 0 0 {name=l76 sig_type=std_logic lab=ns}
-C {lab_pin.sym} 400 -70 0 0 {name=l77 sig_type=std_logic lab=vss}
-T {wire} 420 -110 0 0 0.2 0.2 {}
-C {devices/capa.sym} 600 -100 0 0 {name=C4
+C {lab_pin.sym} 400 -30 0 0 {name=l42 sig_type=std_logic lab=ns}
+C {lab_pin.sym} 400 30 0 0 {name=l43 sig_type=std_logic lab=vss}
+T {wire} 420 -10 0 0 0.2 0.2 {}
+C {devices/capa.sym} 600 0 0 0 {name=C4
 m=1
 value=1f
 footprint=1206
 device="ceramic capacitor"
 lvs_ignore=open}
-C {lab_pin.sym} 600 -130 0 0 {name=l78 sig_type=std_logic lab=ps}
-C {lab_pin.sym} 600 -70 0 0 {name=l79 sig_type=std_logic lab=vss}
-T {wire} 620 -110 0 0 0.2 0.2 {}
-C {devices/capa.sym} 800 -100 0 0 {name=C5
+C {lab_pin.sym} 600 -30 0 0 {name=l44 sig_type=std_logic lab=ps}
+C {lab_pin.sym} 600 30 0 0 {name=l45 sig_type=std_logic lab=vss}
+T {wire} 620 -10 0 0 0.2 0.2 {}
+C {devices/capa.sym} 800 0 0 0 {name=C5
 m=1
 value=1f
 footprint=1206
 device="ceramic capacitor"
 lvs_ignore=open}
-C {lab_pin.sym} 800 -130 0 0 {name=l80 sig_type=std_logic lab=s2}
-C {lab_pin.sym} 800 -70 0 0 {name=l81 sig_type=std_logic lab=vss}
-T {wire} 820 -110 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1000 -100 0 0 {name=C6
+C {lab_pin.sym} 800 -30 0 0 {name=l46 sig_type=std_logic lab=s2}
+C {lab_pin.sym} 800 30 0 0 {name=l47 sig_type=std_logic lab=vss}
+T {wire} 820 -10 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1000 0 0 0 {name=C6
 m=1
 value=1f
 footprint=1206
 device="ceramic capacitor"
 lvs_ignore=open}
-C {lab_pin.sym} 1000 -130 0 0 {name=l82 sig_type=std_logic lab=m2}
-C {lab_pin.sym} 1000 -70 0 0 {name=l83 sig_type=std_logic lab=vss}
-T {wire} 1020 -110 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1200 -100 0 0 {name=C7
+C {lab_pin.sym} 1000 -30 0 0 {name=l48 sig_type=std_logic lab=m2}
+C {lab_pin.sym} 1000 30 0 0 {name=l49 sig_type=std_logic lab=vss}
+T {wire} 1020 -10 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1200 0 0 0 {name=C7
 m=1
 value=1f
 footprint=1206
 device="ceramic capacitor"
 lvs_ignore=open}
-C {lab_pin.sym} 1200 -130 0 0 {name=l84 sig_type=std_logic lab=o2}
-C {lab_pin.sym} 1200 -70 0 0 {name=l85 sig_type=std_logic lab=vss}
-T {wire} 1220 -110 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1400 -100 0 0 {name=C8
+C {lab_pin.sym} 1200 -30 0 0 {name=l50 sig_type=std_logic lab=o2}
+C {lab_pin.sym} 1200 30 0 0 {name=l51 sig_type=std_logic lab=vss}
+T {wire} 1220 -10 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1400 0 0 0 {name=C8
 m=1
 value=0.5f
 footprint=1206
 device="ceramic capacitor"
 lvs_ignore=open}
-C {lab_pin.sym} 1400 -130 0 0 {name=l86 sig_type=std_logic lab=o3}
-C {lab_pin.sym} 1400 -70 0 0 {name=l87 sig_type=std_logic lab=vss}
-T {wire} 1420 -110 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1600 -100 0 0 {name=C9
+C {lab_pin.sym} 1400 -30 0 0 {name=l52 sig_type=std_logic lab=o3}
+C {lab_pin.sym} 1400 30 0 0 {name=l53 sig_type=std_logic lab=vss}
+T {wire} 1420 -10 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1600 0 0 0 {name=C9
 m=1
 value=0.5f
 footprint=1206
 device="ceramic capacitor"
 lvs_ignore=open}
-C {lab_pin.sym} 1600 -130 0 0 {name=l88 sig_type=std_logic lab=o4}
-C {lab_pin.sym} 1600 -70 0 0 {name=l89 sig_type=std_logic lab=vss}
-T {wire} 1620 -110 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1600 -30 0 0 {name=l54 sig_type=std_logic lab=o4}
+C {lab_pin.sym} 1600 30 0 0 {name=l55 sig_type=std_logic lab=vss}
+T {wire} 1620 -10 0 0 0.2 0.2 {}
