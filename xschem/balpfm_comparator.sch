@@ -146,7 +146,7 @@ N 440 -410 440 -470 {}
 N 440 -350 440 -200 {}
 C {lab_pin.sym} 400 -380 0 0 {name=l10 sig_type=std_logic lab=vb}
 N 440 -380 440 -350 {}
-T {N tail, 4.5 uA idle at tt} 560 -390 0 0 0.2 0.2 {}
+T {N tail, 5.9 uA idle at tt} 560 -390 0 0 0.2 0.2 {}
 T {Feedback resistor} 1000 -1240 0 0 0.3 0.3 {}
 T {440 kOhm in 16 bars of high_po: gain near 10} 1000 -1200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1040 -380 0 0 {name=R1
@@ -286,7 +286,7 @@ C {lab_pin.sym} 1240 -310 0 1 {name=l27 sig_type=std_logic lab=out}
 T {Second stage} 1520 -1240 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1740 -1000 0 0 {name=M7
 L=1
-W=2
+W=6
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -304,10 +304,10 @@ N 1580 -930 1880 -930 {}
 C {lab_wire.sym} 1820 -930 0 0 {name=l28 sig_type=std_logic lab=s2}
 C {lab_pin.sym} 1720 -1000 0 0 {name=l29 sig_type=std_logic lab=vb}
 N 1760 -1000 1760 -1030 {}
-T {tail from vb, idles at zero} 1880 -1010 0 0 0.2 0.2 {}
+T {3 x W: drives the drawn o2 load, idles near zero} 1880 -1010 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1560 -860 0 0 {name=M8
-L=0.8
-W=0.8
+L=0.4
+W=1.6
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -320,8 +320,8 @@ model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1900 -860 0 1 {name=M9
-L=0.8
-W=0.8
+L=0.4
+W=1.6
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -335,7 +335,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 -560 0 1 {name=M10
 L=1
-W=0.42
+W=1.26
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -349,7 +349,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1860 -560 0 0 {name=M11
 L=1
-W=0.42
+W=1.26
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -381,16 +381,16 @@ N 1620 -560 1840 -560 {}
 N 1580 -650 1660 -650 {}
 N 1660 -650 1660 -560 {}
 C {lab_wire.sym} 1580 -710 0 0 {name=l34 sig_type=std_logic lab=m2}
-T {small gate load on out} 1590 -820 0 0 0.2 0.2 {}
+T {short L for speed, area kept for offset} 1590 -820 0 0 0.2 0.2 {}
 T {matched to M8} 1870 -820 0 1 0.2 0.2 {}
-T {small mirror, fast m2 pole} 1530 -520 0 1 0.2 0.2 {}
+T {3 x W for a fast m2 pole} 1530 -520 0 1 0.2 0.2 {}
 T {matched to M10} 1930 -520 0 0 0.2 0.2 {}
 T {Output inverters} 2060 -1240 0 0 0.3 0.3 {}
 N 1880 -710 2060 -710 {}
 C {lab_wire.sym} 1940 -710 0 0 {name=l35 sig_type=std_logic lab=o2}
 C {sky130_fd_pr/pfet_01v8.sym} 2100 -860 0 0 {name=M12
 L=0.15
-W=0.42
+W=0.84
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -404,7 +404,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 2100 -560 0 0 {name=M13
 L=0.15
-W=0.42
+W=0.84
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -426,8 +426,8 @@ N 2120 -860 2120 -890 {}
 N 2120 -560 2120 -530 {}
 N 2120 -710 2300 -710 {}
 C {lab_wire.sym} 2180 -710 0 0 {name=l36 sig_type=std_logic lab=o3}
-T {minimum, sharpens o2} 2130 -820 0 0 0.2 0.2 {}
-T {minimum} 2130 -520 0 0 0.2 0.2 {}
+T {twice minimum, sharpens o2} 2130 -820 0 0 0.2 0.2 {}
+T {twice minimum} 2130 -520 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2340 -860 0 0 {name=M14
 L=0.15
 W=0.42
