@@ -27,9 +27,10 @@ Cpc      pc       0        2p
 .ic v(pc)=0.3
 
 * ----------------------------------------------------------------------------
-* Photodiode at 200 nA, which ramps integ at 0.5 mV/ns on 400 fF
+* Photodiode current, set by the control block for 0.5 mV/ns on integ
 * ----------------------------------------------------------------------------
-Ipd      pd       0        200n
+.param iph = 200n
+Ipd      pd       0        {iph}
 Cpd      pd       0        2p
 .ic v(pd)=0.3
 
@@ -54,17 +55,26 @@ Ccnt     cnt      0        5f
 
 * ----------------------------------------------------------------------------
 * Third crossing of vth, once pd has settled, to the hold switch gate at
-* vdd/2; the slope of integ there is printed beside the delay
+* vdd/2. The capacitance on integ moves with the corner, so a first run
+* measures the slope 20 ns before the crossing and the photocurrent is
+* scaled to give 0.5 mV/ns in the second.
 * ----------------------------------------------------------------------------
 .control
-tran 1n 4u
-meas tran tcross when v(xcore.integ)=0.75 fall=3
-let tstart = tcross - 20n
-meas tran vbefore find v(xcore.integ) at=$&tstart
-let half = v(vdd)[0]/2
+let half = 0
+let iph_now = 200e-9
+repeat 2
+  alterparam iph = $&iph_now
+  reset
+  tran 1n 4u
+  let half = v(vdd)[0]/2
+  meas tran tcross when v(xcore.integ)=0.75 fall=3
+  let tstart = tcross - 20n
+  meas tran vbefore find v(xcore.integ) at=$&tstart
+  let slope_mv_ns = (vbefore - 0.75)*1e3/20
+  let iph_now = iph_now*0.5/slope_mv_ns
+end
 meas tran topen when v(xcore.xdi.hs)=$&half fall=1 from=$&tcross
 let delay_ns = (topen - tcross)*1e9
-let slope_mv_ns = (vbefore - 0.75)*1e3/20
 print delay_ns slope_mv_ns
 .endc
 
