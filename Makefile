@@ -25,9 +25,9 @@ MAGIC       := magic -dnull -noconsole -rcfile $(MAGICRC)
 LEAVES      := balpfm_di balpfm_capbank balpfm_comparator balpfm_oneshot
 LAYOUTS     := $(patsubst %,$(BUILD)/mag/%.mag,$(LEAVES)) $(BUILD)/mag/balpfm_core.mag
 
-.PHONY: all netlists layout run test review crossings record clean
+.PHONY: all netlists layout run test review crossings wireloads record clean
 
-all: netlists
+all: netlists layout
 
 layout: $(LAYOUTS)
 
@@ -81,7 +81,7 @@ run: $(BUILD)/run/function_tt.sp
 # ----------------------------------------------------------------------------
 # Review runs too long for CI, recorded in runs/ whatever their result
 # ----------------------------------------------------------------------------
-review: netlists
+review: netlists layout
 	@mkdir -p runs
 	status=0; signoff sim signoff/balpfm.toml calcharge gaprace --corner tt > runs/review_tt.txt 2>&1 || status=$$?; \
 	cat runs/review_tt.txt; exit $$status
@@ -91,23 +91,37 @@ review: netlists
 # whatever the result; benches run side by side, corners one after another
 # ----------------------------------------------------------------------------
 CROSSING_BENCHES := trip startup biasstart mirror countcharge function
+CROSSING_CORNERS := ss_cold_typrc ff_hot_lowvdd ss_cold_lowrc ff_hot_highrc
 
 crossings: netlists layout
 	@mkdir -p runs $(BUILD)/crossings
 	for bench in $(CROSSING_BENCHES); do \
-	  { signoff sim crossings/balpfm_crossings.toml $$bench --samples 0 || echo "$$bench: signoff sim exit $$?"; } \
-	    > $(BUILD)/crossings/$$bench.txt 2>&1 & \
+	  for corner in $(CROSSING_CORNERS); do \
+	    signoff sim crossings/balpfm_crossings.toml $$bench --corner $$corner --samples 0 2>&1 \
+	      || echo "$$bench $$corner: signoff sim exit $$?"; \
+	  done > $(BUILD)/crossings/$$bench.txt & \
 	done; wait
-	{ echo "# written by make crossings: signoff sim crossings/balpfm_crossings.toml BENCH --samples 0"; \
-	  echo "# for BENCH in $(CROSSING_BENCHES), at every corner of that configuration"; \
+	{ echo "# written by make crossings: signoff sim crossings/balpfm_crossings.toml BENCH --corner CORNER --samples 0"; \
+	  echo "# BENCH in $(CROSSING_BENCHES)"; \
+	  echo "# CORNER in $(CROSSING_CORNERS)"; \
 	  for bench in $(CROSSING_BENCHES); do echo; cat $(BUILD)/crossings/$$bench.txt; done; } > runs/crossings.txt
 	@cat runs/crossings.txt
 
 # ----------------------------------------------------------------------------
+# Wiring that the core adds between its leaves, for the loads in
+# spice/balpfm_core.sp and the trip bench
+# ----------------------------------------------------------------------------
+wireloads: netlists layout
+	signoff extract signoff/balpfm_core.toml
+	signoff extract signoff/balpfm.toml $(LEAVES)
+	python3 layout/wireloads.py $(BUILD)/extracted
+
+# ----------------------------------------------------------------------------
 # Sign-off: every configuration, then the open items
 # ----------------------------------------------------------------------------
-test: netlists
+test: netlists layout
 	@status=0; \
+	python3 -m unittest discover -s tests || status=1; \
 	for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo; echo "Open items (signoff/pending):"; grep -v '^#' signoff/pending | sed '/^$$/d; s/^/  /'; \
 	exit $$status

@@ -1,0 +1,85 @@
+# ============================================================================
+# wireloads.py: wiring between leaves from the core's extraction
+# ============================================================================
+"""Print the capacitance that the core's own wiring adds to each net that
+joins its leaves: the net's whole capacitance in the core's extraction less
+the capacitance of the same net in each leaf's extraction.
+
+    python3 layout/wireloads.py build/extracted
+
+The folder must hold balpfm_core.spice and the four leaves' netlists, as
+`signoff extract` writes them.
+"""
+
+import re
+import sys
+from pathlib import Path
+
+# core net: the leaves that it joins, with the leaf's port name
+JOINS = {
+    "integ": [("balpfm_di", "integ"), ("balpfm_capbank", "integ"), ("balpfm_comparator", "inn")],
+    "hold":  [("balpfm_di", "hold"), ("balpfm_oneshot", "hold")],
+    "rst_b": [("balpfm_capbank", "rst_b"), ("balpfm_oneshot", "rst_b")],
+    "trip":  [("balpfm_comparator", "trip"), ("balpfm_oneshot", "trip")],
+    "pd":    [("balpfm_di", "pd")],
+    "pc":    [("balpfm_di", "pc")],
+}
+
+SCALE = {"f": 1e-15, "p": 1e-12, "a": 1e-18, "n": 1e-9}
+
+
+def value(text):
+    """A SPICE number in farads, with or without a scale suffix."""
+    match = re.fullmatch(r"([-+0-9.eE]+)([fpan]?)F?", text)
+    if not match:
+        raise ValueError(f"not a capacitance: {text}")
+    number, suffix = match.groups()
+    return float(number) * SCALE.get(suffix, 1.0)
+
+
+def net_loads(path):
+    """Whole capacitance on each net, in fF, from the C lines of a netlist."""
+    loads = {}
+    lines = Path(path).read_text().splitlines()
+    if not any(line.startswith(".subckt") for line in lines):
+        raise ValueError(f"{path}: no subcircuit")
+    for line in lines:
+        if not line[:1] in ("C", "c"):
+            continue
+        fields = line.split()
+        if len(fields) < 4:
+            raise ValueError(f"{path}: short capacitor line: {line}")
+        farads = value(fields[3])
+        for net in fields[1:3]:
+            loads[net] = loads.get(net, 0.0) + farads * 1e15
+    return loads
+
+
+def wiring(folder):
+    """Core net -> (core fF, leaves fF, wiring fF)."""
+    folder = Path(folder)
+    core = net_loads(folder / "balpfm_core.spice")
+    leaves = {}
+    result = {}
+    for net, joins in JOINS.items():
+        inside = 0.0
+        for leaf, port in joins:
+            if leaf not in leaves:
+                leaves[leaf] = net_loads(folder / f"{leaf}.spice")
+            inside += leaves[leaf].get(port, 0.0)
+        if net not in core:
+            raise ValueError(f"net {net} has no capacitance in the core's extraction")
+        result[net] = (core[net], inside, core[net] - inside)
+    return result
+
+
+def main(folder):
+    print(f"{'net':8s} {'core fF':>9s} {'leaves fF':>10s} {'wiring fF':>10s}")
+    for net, (whole, inside, wire) in wiring(folder).items():
+        print(f"{net:8s} {whole:9.2f} {inside:10.2f} {wire:10.2f}")
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 2:
+        sys.exit(__doc__)
+    main(sys.argv[1])
