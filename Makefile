@@ -6,8 +6,6 @@ SHELL       := bash
 .SHELLFLAGS := -eu -o pipefail -c
 
 PDK_ROOT    ?= /opt/pdk
-MODELS      := $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice
-HD_CELLS    := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 XSCHEMRC    := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 
 BUILD       := build
@@ -61,22 +59,11 @@ $(BUILD)/home/.xschem:
 	@mkdir -p $@
 
 # ----------------------------------------------------------------------------
-# Demonstration: 100 nA at typical, outside sign-off
+# Demonstration: the channel converting 100 nA at typical, drawn leaves
+# extracted, outside sign-off
 # ----------------------------------------------------------------------------
-$(BUILD)/run/function_tt.sp: benches/function.sp $(NETLISTS) spice/balpfm_counter.sp
-	@mkdir -p $(@D)
-	{ echo "balpfm function at tt, 1.8 V, 27 C"; \
-	  echo ".lib $(MODELS) tt"; \
-	  echo ".temp 27"; \
-	  echo ".param vdd=1.8"; \
-	  echo ".include $(HD_CELLS)"; \
-	  for f in $(NETLISTS) spice/balpfm_counter.sp; do echo ".include $(CURDIR)/$$f"; done; \
-	  sed 1d benches/function.sp | sed 's|\.\./spice/|$(CURDIR)/spice/|'; } > $@
-
-run: $(BUILD)/run/function_tt.sp
-	printf "set num_threads=1\nset ngbehavior=hsa\n" > $(BUILD)/run/.spiceinit
-	cd $(BUILD)/run && SPICE_USERINIT_DIR=. ngspice -b function_tt.sp > function_tt.log 2>&1
-	@grep -E '^(sub[0-9]+|counts|va|vb|reading_na|count_error_pct|power_uw) ' $(BUILD)/run/function_tt.log
+run: netlists layout
+	signoff sim signoff/balpfm.toml function --corner tt
 
 # ----------------------------------------------------------------------------
 # Review runs too long for CI, recorded in runs/ whatever their result
