@@ -102,12 +102,18 @@ let code0_fc  = $code0
 let code16_fc = $code16
 let code31_fc = $code31
 
-* Spare range at each end, after 2 % for a 3-sigma comparator offset and
-* 1 % for the mirror.
-let spare_low_pct  = (120/code0_fc - 1)*100 - 3
-let spare_high_pct = (code31_fc/120 - 1)*100 - 3
+* Spare range at each end, after 3-sigma allowances for the comparator's
+* offset on the 0.3 V step and for the calibration mirror's ratio. Benches
+* share no results, so the two sigmas are typed in from the rows
+* comparator_offset and mirror_ratio of the last whole run, kept in
+* runs/signoff_table.md.
+let offset_sigma_mv  = 1.84
+let mirror_sigma_pct = 0.409
+let allowance_pct  = 3*offset_sigma_mv/300*100 + 3*mirror_sigma_pct
+let spare_low_pct  = (120/code0_fc - 1)*100 - allowance_pct
+let spare_high_pct = (code31_fc/120 - 1)*100 - allowance_pct
 let trim_spare_pct = (spare_low_pct + spare_high_pct - abs(spare_low_pct - spare_high_pct))/2
-print code0_fc code16_fc code31_fc spare_low_pct spare_high_pct trim_spare_pct
+print code0_fc code16_fc code31_fc allowance_pct spare_low_pct spare_high_pct trim_spare_pct
 .endc
 
 .end
