@@ -50,22 +50,37 @@ proc layer_box {cell layer} {
     return [lmap v $b {expr {$v * 0.005}}]
 }
 
+# box turned a quarter clockwise about the origin
+proc quarter {b} {
+    lassign $b x0 y0 x1 y1
+    list $y0 [expr {-$x1}] $y1 [expr {-$x0}]
+}
+
 # Generate a device and place its diffusion's lower-left corner at x y.
 # The record keeps the diffusion box, the gate contact box and the row.
+# A leading "turned" lays the fingers along x, with top contacts on the right.
 set parking 0
 proc device {name model x y args} {
     global scratch parking geometry
+    set turned [expr {[lindex $args 0] eq "turned"}]
+    if {$turned} {set args [lrange $args 1 end]}
     set park [expr {200 + 40 * $parking}]
     incr parking
     box values [um $park] 0 [um $park] 0
     magic::gencell sky130::sky130_fd_pr__$model $name guard 0 {*}$args
     select cell $name
+    if {$turned} {clockwise 90}
     set def [instance list celldef $name]
     set diff [layer_box $def [expr {[string match pfet* $model] ? "pdiff" : "ndiff"}]]
     set cont [layer_box $def polycont]
     load $def
     select top cell
     set frame [lmap v [select bbox] {expr {$v * 0.005}}]
+    if {$turned} {
+        set diff  [quarter $diff]
+        set frame [quarter $frame]
+        if {[llength $cont] == 4} {set cont [quarter $cont]}
+    }
     load $scratch
     set dx [expr {$x - [lindex $diff 0] + [lindex $frame 0]}]
     set dy [expr {$y - [lindex $diff 1] + [lindex $frame 1]}]
@@ -169,10 +184,10 @@ set yPs     [expr {$yPb + 0.40}]
 set yInp    [expr {$yNb + 2.00}]
 set yTrip   [expr {$yNt + 0.85}]
 
-# columns: inverters, second stage, tails; then the inp line and the pairs
-lassign {0.80 1.90 3.00 4.45 6.55 8.35 10.25} c1 c2 c3 c4 c5 c6 c7
-set xInp    [expr {$c7 + 1.09}]
-set xP0     [expr {$c7 + 1.33}]
+# columns: inverters, second stage, first tail; then the inp line and the pairs
+lassign {0.80 1.90 3.00 4.45 6.55 10.25} c1 c2 c3 c4 c5 c6
+set xInp    [expr {$c6 + 1.09}]
+set xP0     [expr {$c6 + 1.33}]
 set pitchP  4.18                        ;# 2 x (1.8 + 0.29)
 set pitchN  3.38                        ;# 2 x (1.4 + 0.29)
 set xP1     [expr {$xP0 + 2.38 + 0.27 + 4 * $pitchP + 0.29 + 0.27 + 2.38}]
@@ -290,15 +305,14 @@ set small {
     M17     nfet_01v8      c1      0.42  0.15
     M14     pfet_01v8      c2      0.42  0.15
     M15     nfet_01v8      c2      0.42  0.15
-    M12     pfet_01v8      c3      0.42  0.15
-    M13     nfet_01v8      c3      0.42  0.15
-    M9      pfet_01v8_lvt  c4      0.8   0.8
-    M11     nfet_01v8_lvt  c4      0.42  1
-    M8      pfet_01v8_lvt  c5      0.8   0.8
-    M10     nfet_01v8_lvt  c5      0.42  1
-    M7      pfet_01v8_lvt  c6      2     1
-    M6      pfet_01v8_lvt  c7      0.8   1
-    M5      nfet_01v8_lvt  c7      0.42  1.05
+    M12     pfet_01v8      c3      0.84  0.15
+    M13     nfet_01v8      c3      0.84  0.15
+    M9      pfet_01v8_lvt  c4      1.6   0.4
+    M11     nfet_01v8_lvt  c4      1.26  1
+    M8      pfet_01v8_lvt  c5      1.6   0.4
+    M10     nfet_01v8_lvt  c5      1.26  1
+    M6      pfet_01v8_lvt  c6      0.8   1
+    M5      nfet_01v8_lvt  c6      0.42  1.05
 }
 # pmos rise from the channel, nmos hang below it
 foreach {dev model column w l} $small {
@@ -312,7 +326,7 @@ foreach {dev model column w l} $small {
 }
 
 # supplies
-foreach dev {M16 M14 M12 M7} {rail $dev right $height}
+foreach dev {M16 M14 M12} {rail $dev right $height}
 foreach dev {M17 M15 M13 M11 M10} {rail $dev right $busHigh}
 rail M6 left $height
 rail M5 left $busHigh
@@ -342,18 +356,35 @@ line M10 left 1 $ySmall
 lassign [pad M10] a b c d
 rect metal1 $c4 [expr {$b - 0.03}] $c5 [expr {$d + 0.03}]
 
-# s2: M9, M8 and M7 joined over the top of the devices
-set strap [expr {$yPb + 0.95}]
-foreach dev {M9 M8} {rail $dev right [expr {$strap + 0.25}]}
-rect metal1 [expr {[stripe M9 right] - 0.115}] $strap [expr {[stripe M7 left] + 0.115}] [expr {$strap + 0.25}]
+# Second-stage tail, turned on its side over the pair, so that the pmos row
+# keeps its width. Its outer stripes are vdd and its middle one s2.
+lassign [diff M9] x0 y0 x1 y1
+device M7 pfet_01v8_lvt [expr {$x0 + 0.04}] [expr {$y1 + 0.27}] turned \
+    w 3 l 1 nf 2 topc 1 botc 0
+
+# outer stripes to the rail of M12 and to the vdd rail
+lassign [diff M7] x0 y0 x1 y1
+set vddLow  [expr {$y0 + 0.145}]
+set s2Mid   [expr {($y0 + $y1) / 2.0}]
+set vddHigh [expr {$y1 - 0.145}]
+rect metal1 [expr {[stripe M12 right] - 0.115}] [expr {$vddLow - 0.115}] [expr {$x0 + 0.10}] [expr {$vddLow + 0.115}]
+rect metal1 $x0 [expr {$vddHigh - 0.115}] $x1 [expr {$height - 0.40}]
+
+# s2: pair sources on metal2, up from their midpoint across the vdd stripe
+set ySrc [expr {[lindex [diff M8] 3] - 0.30}]
+foreach dev {M9 M8} {via1 [stripe $dev right] $ySrc}
+m2h [stripe M9 right] [stripe M8 right] $ySrc
+set x [expr {([stripe M9 right] + [stripe M8 right]) / 2.0}]
+rect metal2 [expr {$x - 0.10}] $ySrc [expr {$x + 0.10}] $s2Mid
+via1 $x $s2Mid
 
 # vb and out gates onto their tracks
 gate M9 $yVb
-gate M7 $yVb
+set xTail [gate M7 $yVb]
 gate M8 $yOut
 lassign [pad M5] a b c top
 gate M6 [expr {$top + 0.03}]
-foreach x [list $c4 $c6 $c7] {via1 $x $yVb}
+foreach x [list $c4 $xTail $c6] {via1 $x $yVb}
 via1 $c5 $yOut
 m2h $c4 [stripe_p 7] $yVb
 m2h $c5 [stripe_p 5] $yOut
