@@ -43,7 +43,7 @@ Vtrim4   trim4_s  0        {vdd}
 Rtrim4   trim4_s  trim4    1k
 
 * ----------------------------------------------------------------------------
-* Leaves as in the core, with their wire loads
+* Leaves as in the core, with the wiring between them from its extraction
 * ----------------------------------------------------------------------------
 xdi      pd pc integ vbdi hold cal vdd 0                            balpfm_di
 xcap     integ vrst rst_b trim trim trim trim trim4 vdd 0           balpfm_capbank
@@ -52,11 +52,11 @@ xos      trip gap blank init vbp hold rst_b cnt vdd 0               balpfm_onesh
 xcal     iref pc vbp vdd 0                                          balpfm_calsrc
 xcount   cnt clr count0 count1 count2 count3 count4 vdd 0           balpfm_counter
 Vclr     clr      0        0
-cwinteg  integ    0        6f
-cwhold   hold     0        3f
-cwrst    rst_b    0        3f
-cwtrip   trip     0        2f
-cwpc     pc       0        12f
+cwinteg  integ    0        3.5f
+cwhold   hold     0        4.6f
+cwrst    rst_b    0        5.6f
+cwtrip   trip     0        2.5f
+cwpc     pc       0        10.8f
 cwvbp    vbp      0        10f
 cwcnt    cnt      0        5f
 

@@ -507,85 +507,3 @@ N 2600 -560 2600 -530 {}
 N 2600 -710 2760 -710 {}
 T {twice N, balanced edges into 5 fF} 2610 -820 0 0 0.2 0.2 {}
 T {minimum} 2610 -520 0 0 0.2 0.2 {}
-T {Wire load estimates} 0 -80 0 0 0.3 0.3 {}
-C {devices/capa.sym} 0 0 0 0 {name=C1
-m=1
-value=2f
-footprint=1206
-device="ceramic capacitor"
-lvs_ignore=open}
-C {lab_pin.sym} 0 -30 0 0 {name=l38 sig_type=std_logic lab=out}
-C {lab_pin.sym} 0 30 0 0 {name=l39 sig_type=std_logic lab=vss}
-T {wire} 20 -10 0 0 0.2 0.2 {}
-C {devices/capa.sym} 200 0 0 0 {name=C2
-m=1
-value=2f
-footprint=1206
-device="ceramic capacitor"
-lvs_ignore=open}
-C {lab_pin.sym} 200 -30 0 0 {name=l40 sig_type=std_logic lab=vb}
-C {lab_pin.sym} 200 30 0 0 {name=l41 sig_type=std_logic lab=vss}
-T {wire} 220 -10 0 0 0.2 0.2 {}
-C {devices/capa.sym} 400 0 0 0 {name=C3
-m=1
-value=1f
-footprint=1206
-device="ceramic capacitor"
-lvs_ignore=open}
-C {lab_pin.sym} 400 -30 0 0 {name=l42 sig_type=std_logic lab=ns}
-C {lab_pin.sym} 400 30 0 0 {name=l43 sig_type=std_logic lab=vss}
-T {wire} 420 -10 0 0 0.2 0.2 {}
-C {devices/capa.sym} 600 0 0 0 {name=C4
-m=1
-value=1f
-footprint=1206
-device="ceramic capacitor"
-lvs_ignore=open}
-C {lab_pin.sym} 600 -30 0 0 {name=l44 sig_type=std_logic lab=ps}
-C {lab_pin.sym} 600 30 0 0 {name=l45 sig_type=std_logic lab=vss}
-T {wire} 620 -10 0 0 0.2 0.2 {}
-C {devices/capa.sym} 800 0 0 0 {name=C5
-m=1
-value=1f
-footprint=1206
-device="ceramic capacitor"
-lvs_ignore=open}
-C {lab_pin.sym} 800 -30 0 0 {name=l46 sig_type=std_logic lab=s2}
-C {lab_pin.sym} 800 30 0 0 {name=l47 sig_type=std_logic lab=vss}
-T {wire} 820 -10 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1000 0 0 0 {name=C6
-m=1
-value=1f
-footprint=1206
-device="ceramic capacitor"
-lvs_ignore=open}
-C {lab_pin.sym} 1000 -30 0 0 {name=l48 sig_type=std_logic lab=m2}
-C {lab_pin.sym} 1000 30 0 0 {name=l49 sig_type=std_logic lab=vss}
-T {wire} 1020 -10 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1200 0 0 0 {name=C7
-m=1
-value=1f
-footprint=1206
-device="ceramic capacitor"
-lvs_ignore=open}
-C {lab_pin.sym} 1200 -30 0 0 {name=l50 sig_type=std_logic lab=o2}
-C {lab_pin.sym} 1200 30 0 0 {name=l51 sig_type=std_logic lab=vss}
-T {wire} 1220 -10 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1400 0 0 0 {name=C8
-m=1
-value=0.5f
-footprint=1206
-device="ceramic capacitor"
-lvs_ignore=open}
-C {lab_pin.sym} 1400 -30 0 0 {name=l52 sig_type=std_logic lab=o3}
-C {lab_pin.sym} 1400 30 0 0 {name=l53 sig_type=std_logic lab=vss}
-T {wire} 1420 -10 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1600 0 0 0 {name=C9
-m=1
-value=0.5f
-footprint=1206
-device="ceramic capacitor"
-lvs_ignore=open}
-C {lab_pin.sym} 1600 -30 0 0 {name=l54 sig_type=std_logic lab=o4}
-C {lab_pin.sym} 1600 30 0 0 {name=l55 sig_type=std_logic lab=vss}
-T {wire} 1620 -10 0 0 0.2 0.2 {}

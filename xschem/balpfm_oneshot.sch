@@ -122,9 +122,6 @@ clears the latch} 2112 508 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet3_01v8.sym} 2380 480 0 0 {name=M16 W=0.42 L=0.15 nf=1 body=vss mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {minimum,
 latch feedback} 2412 508 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2600 480 0 0 {name=C2 m=1 value=2f lvs_ignore=open}
-T {wire estimate,
-four gates} 2615 502 0 0 0.2 0.2 {}
 N 1800 50 1800 0 {}
 N 1800 110 1800 130 {}
 N 1800 130 1800 150 {}
@@ -139,13 +136,11 @@ N 2100 420 2100 450 {}
 N 2100 420 2400 420 {}
 N 2400 420 2400 450 {}
 N 2400 420 2600 420 {}
-N 2600 420 2600 450 {}
 N 2600 420 2660 420 {}
 C {lab_pin.sym} 2660 420 0 1 {name=l16 lab=pulse}
 N 1800 510 1800 560 {}
 N 2100 510 2100 560 {}
 N 2400 510 2400 560 {}
-N 2600 510 2600 560 {}
 N 1760 80 1720 80 {}
 C {lab_pin.sym} 1720 80 0 0 {name=l17 lab=init}
 N 1760 180 1720 180 {}
@@ -175,9 +170,6 @@ N 2900 210 2900 280 {}
 N 2900 350 2900 280 {}
 N 2800 280 2840 280 {}
 C {lab_pin.sym} 2800 280 0 0 {name=l23 lab=pulse}
-C {devices/capa.sym} 3080 420 0 0 {name=C3 m=1 value=2f lvs_ignore=open}
-T {wire estimate,
-ramp block} 3095 442 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet3_01v8.sym} 3280 180 0 0 {name=M19 W=0.84 L=0.15 nf=1 body=vdd mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 T {drives 15 fF of
 counter clock} 3312 208 0 0 0.2 0.2 {}
@@ -193,9 +185,7 @@ N 3240 380 3240 280 {}
 N 3300 210 3300 280 {}
 N 3300 350 3300 280 {}
 N 2900 280 3080 280 {}
-N 3080 280 3080 390 {}
 N 3080 280 3240 280 {}
-N 3080 450 3080 560 {}
 C {lab_wire.sym} 2900 280 0 1 {name=l24 lab=pulse_b}
 N 3300 280 3340 280 {}
 C {lab_pin.sym} 3340 280 0 1 {name=l25 lab=cnt}
@@ -264,14 +254,9 @@ N 4620 210 4620 280 {}
 N 4620 350 4620 280 {}
 N 4320 280 4560 280 {}
 C {lab_wire.sym} 4320 280 0 1 {name=l32 lab=active}
-C {devices/capa.sym} 4800 420 0 0 {name=C4 m=1 value=2f lvs_ignore=open}
-T {wire estimate,
-four gates} 4815 442 0 0 0.2 0.2 {}
 N 4620 280 4800 280 {}
-N 4800 280 4800 390 {}
 N 4800 280 4860 280 {}
 C {lab_pin.sym} 4860 280 0 1 {name=l33 lab=active_b}
-N 4800 450 4800 560 {}
 T {Nesting delay} -60 910 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet3_01v8.sym} 80 1180 0 0 {name=M29 W=0.42 L=1.8 nf=1 body=vdd mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 T {L 1.8, over 1 ns
@@ -305,14 +290,9 @@ N 400 1210 400 1280 {}
 N 400 1350 400 1280 {}
 N 100 1280 340 1280 {}
 C {lab_wire.sym} 100 1280 0 1 {name=l35 lab=delay_mid}
-C {devices/capa.sym} 580 1420 0 0 {name=C5 m=1 value=2f lvs_ignore=open}
-T {wire estimate,
-four gates} 595 1442 0 0 0.2 0.2 {}
 N 400 1280 580 1280 {}
-N 580 1280 580 1390 {}
 N 580 1280 640 1280 {}
 C {lab_pin.sym} 640 1280 0 1 {name=l36 lab=active_delay_b}
-N 580 1450 580 1560 {}
 T {Hold output} 940 910 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet3_01v8.sym} 1080 1080 0 0 {name=M33 W=0.84 L=0.15 nf=1 body=vdd mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 T {drives 10 fF hold
@@ -476,12 +456,8 @@ ramp within 1 ns} 3882 1508 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 4270 1480 0 0 {name=C1 model=cap_mim_m3_1 W=3.05 L=3.05 MF=1 spiceprefix=X}
 T {3.05 x 3.05 centres
 20 to 60 ns} 4285 1518 0 0 0.2 0.2 {}
-C {devices/capa.sym} 4670 1480 0 0 {name=C6 m=1 value=1f lvs_ignore=open}
-T {wire estimate,
-ramp node} 4685 1502 0 0 0.2 0.2 {}
 N 3870 1450 3870 1240 {}
 N 4270 1450 4270 1240 {}
-N 4670 1450 4670 1240 {}
 N 3670 1240 3870 1240 {}
 N 3870 1240 4070 1240 {}
 N 4070 1240 4270 1240 {}
@@ -491,7 +467,6 @@ N 4670 1240 4750 1240 {}
 C {lab_pin.sym} 4750 1240 0 1 {name=l61 lab=ramp}
 N 3870 1510 3870 1560 {}
 N 4270 1510 4270 1560 {}
-N 4670 1510 4670 1560 {}
 N 3830 1480 3790 1480 {}
 C {lab_pin.sym} 3790 1480 0 0 {name=l62 lab=pulse_b}
 C {lab_wire.sym} 3670 1240 0 0 {name=l63 lab=ramp}
