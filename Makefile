@@ -23,7 +23,7 @@ MAGIC       := magic -dnull -noconsole -rcfile $(MAGICRC)
 LEAVES      := balpfm_di balpfm_capbank balpfm_comparator balpfm_oneshot
 LAYOUTS     := $(patsubst %,$(BUILD)/mag/%.mag,$(LEAVES)) $(BUILD)/mag/balpfm_core.mag
 
-.PHONY: all netlists layout run test review crossings wireloads record clean
+.PHONY: all netlists layout run test review crossings noise wireloads record clean
 
 all: netlists layout
 
@@ -93,6 +93,18 @@ crossings: netlists layout
 	  echo "# CORNER in $(CROSSING_CORNERS)"; \
 	  for bench in $(CROSSING_BENCHES); do echo; cat $(BUILD)/crossings/$$bench.txt; done; } > runs/crossings.txt
 	@cat runs/crossings.txt
+
+# ----------------------------------------------------------------------------
+# Comparator noise at its switching point and the share of its resistor,
+# from .noise on the schematic at typical, recorded in runs/
+# ----------------------------------------------------------------------------
+noise: netlists
+	@mkdir -p runs $(BUILD)/noise
+	printf "set num_threads=1\n" > $(BUILD)/noise/.spiceinit
+	{ echo "# written by make noise: ngspice -b benches/dev_noise.sp (schematic, tt, 27 C)"; \
+	  SPICE_USERINIT_DIR=$(BUILD)/noise ngspice -b benches/dev_noise.sp 2>&1 \
+	    | grep -E '^(vb_v|out_v|input_uv|output_uv|resistor_uv|resistor_share_pct) '; } > runs/comparator_noise.txt
+	@cat runs/comparator_noise.txt
 
 # ----------------------------------------------------------------------------
 # Wiring that the core adds between its leaves, for the loads in
