@@ -70,7 +70,9 @@ run: netlists layout
 # ----------------------------------------------------------------------------
 review: netlists layout
 	@mkdir -p runs
-	status=0; signoff sim signoff/balpfm.toml calcharge gaprace --corner tt > runs/review_tt.txt 2>&1 || status=$$?; \
+	status=0; \
+	{ echo "# written by make review: signoff sim signoff/balpfm.toml calcharge gaprace --corner tt"; \
+	  signoff sim signoff/balpfm.toml calcharge gaprace --corner tt 2>&1 || status=$$?; } > runs/review_tt.txt; \
 	cat runs/review_tt.txt; exit $$status
 
 # ----------------------------------------------------------------------------

@@ -63,3 +63,67 @@ runs named are schematic runs of the channel or of one block.
    of the gap start, before ``blank``, and the race with the read and the
    clear was never reached. The sweep now spans 700 to 1000 uV, where the
    decisions fall from about 100 ns into the gap to after its end.
+
+9. Comparator offset above its budget
+   Twelve and twenty-four copies under the kit's mismatch models gave an
+   offset sigma of 2.7 to 3.0 mV with input pairs of 7.8 um2 (NMOS) and
+   16 um2 (PMOS). Doubling each pair alone gave 2.5 and 2.6 mV, doubling
+   both 2.2 mV, and doubling the second stage's area 2.5 mV while slowing
+   the crossing at ss by 5 ns. The NMOS pair was made three times and the
+   PMOS pair twice as wide, in four fingers each. The schematic then gave
+   1.84 mV and the extracted comparator 1.69 mV (row
+   ``comparator_offset``, 100 samples), and the comparator's load on
+   ``integ`` rose from 36 to 87 fF at tt, which the main plate gave back.
+
+10. Comparator resistor of xhigh poly
+    The 440 kOhm resistor between ``vb`` and ``out`` was one res_xhigh_po
+    bar, which loses its temperature coefficient in ngspice. Sixteen
+    res_high_po bars of 27 um in series replace it. Their extra
+    capacitance cost 0.4 ns at ss in the schematic. Removing the resistor
+    altogether gave 2.0 mV of offset but an 18.6 ns crossing at tt, and a
+    166 kOhm chain doubled the offset to 5 mV.
+
+11. Extracted comparator 4 ns slower than its schematic
+    The first drawing of the comparator gave 15.3 ns from crossing to
+    ``trip`` at ss, 1.62 V, 0 C, against 11.6 ns for the schematic, and
+    the channel's ``trip`` bench reached 19.75 ns at ss_cold. The drawn
+    loads on ``out`` (10.7 fF) and ``vb`` (14.3 fF) slowed the first
+    stage, and about 1 fF on each of ``o2`` and ``o3`` slowed the weak
+    second stage and the minimum first inverter by about 1 ns per fF.
+    The second stage's tail was made three times as wide, its pair
+    1.6/0.4 instead of 0.8/0.8 (same area, so the same offset), its
+    mirror three times as wide, and the first inverter twice minimum. The
+    extracted comparator now crosses in 11.1 ns at ss and the core's
+    ``trip_delay`` is 15.8 ns at ss_cold.
+
+12. Trim bank out of step after extraction
+    With plates sized as 1, 2, 4, 8 and 16 times 4.13 fF, the extracted
+    bank stepped down by 0.03 fF from code 15 to code 16. Each trim bit
+    carries about 2 fF besides its plate, mostly the channel of its
+    switch (W 0.42, L 0.35) and its lead, so the small bits were
+    relatively too heavy. A plate cannot be smaller than 1.0 um (capm.1),
+    so bit 0 was set at that minimum and the others sized from the
+    extracted overhead of each bit to 2, 4, 8 and 16 times bit 0. The
+    extracted bits are now 4.91, 9.83, 19.63, 39.29 and 78.55 fF at tt,
+    and the bank spans -19 % to +18 % of C(16) instead of 16 %.
+
+13. Count-charge bench window at ss_cold
+    With the larger comparator, code 31 at ss_cold needs 1.79 us a count,
+    so the sixth reset after 4 us fell beyond the 13 us run and the
+    bench stopped with no value. The runs now last 15 us.
+
+14. Core trip bench slope
+    The core's own ``trip`` bench ramps ``integ`` through the photodiode
+    path, and 200 nA gave 0.41 mV/ns at ss_cold, where the capacitance is
+    highest, which lengthened the delay to 20.2 ns. A first run now
+    measures the slope and the photocurrent is scaled so that the second
+    run crosses at 0.50 mV/ns.
+
+15. Calibration mirror matching
+    The mirror's ratio sigma is 0.41 % (300 samples) to 0.44 % (100
+    samples) against the plan's 0.3 %. In 40-copy runs without a fixed
+    seed, twice the width of every PMOS unit gave 0.35 % and twice the
+    width of the NMOS turnaround 0.36 %, against 0.38 % at the present
+    size. With one fixed seed, both together gave 0.37 % against 0.43 %,
+    and four times the width of the LVT cascodes gave no change. The area that 0.3 % would need was not spent on a block that
+    a column of channels will share, and the row stays open.

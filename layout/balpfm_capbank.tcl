@@ -16,7 +16,7 @@
 # reset switch for the main plate), in um, main plate first.
 #   bit     side    switch
 set bank {
-    main     9.88   4.00
+    main     9.97   4.00
     4        5.93   1.00
     3        4.12   0.50
     2        2.79   0.42
