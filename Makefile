@@ -22,8 +22,9 @@ MAGICRC     := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC       := magic -dnull -noconsole -rcfile $(MAGICRC)
 LEAVES      := balpfm_di balpfm_capbank balpfm_comparator balpfm_oneshot
 LAYOUTS     := $(patsubst %,$(BUILD)/mag/%.mag,$(LEAVES)) $(BUILD)/mag/balpfm_core.mag
+PYTHON_EXE  ?= /opt/eda/bin/python3
 
-.PHONY: all netlists layout run test review crossings noise wireloads record clean
+.PHONY: all netlists layout run test review crossings noise plots wireloads record clean
 
 all: netlists layout
 
@@ -107,6 +108,12 @@ noise: netlists
 	  SPICE_USERINIT_DIR=$(BUILD)/noise ngspice -b benches/dev_noise.sp 2>&1 \
 	    | grep -E '^(vb_v|out_v|input_uv|output_uv|resistor_uv|resistor_share_pct) '; } > runs/comparator_noise.txt
 	@cat runs/comparator_noise.txt
+
+# ----------------------------------------------------------------------------
+# Picture of the drawn core for the documents (committed with this rule)
+# ----------------------------------------------------------------------------
+plots: layout
+	$(PYTHON_EXE) doc/plot_layout.py $(BUILD)/mag/balpfm_core.gds doc/balpfm_core.png
 
 # ----------------------------------------------------------------------------
 # Wiring that the core adds between its leaves, for the loads in
