@@ -72,8 +72,8 @@ run: netlists layout
 review: netlists layout
 	@mkdir -p runs
 	status=0; \
-	{ echo "# written by make review: signoff sim signoff/balpfm.toml calcharge gaprace --corner tt"; \
-	  signoff sim signoff/balpfm.toml calcharge gaprace --corner tt 2>&1 || status=$$?; } > runs/review_tt.txt; \
+	{ echo "# written by make review: signoff sim review/balpfm_review.toml calcharge gaprace --corner tt"; \
+	  signoff sim review/balpfm_review.toml calcharge gaprace --corner tt 2>&1 || status=$$?; } > runs/review_tt.txt; \
 	cat runs/review_tt.txt; exit $$status
 
 # ----------------------------------------------------------------------------
