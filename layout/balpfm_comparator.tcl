@@ -360,7 +360,7 @@ rect metal1 $c4 [expr {$b - 0.03}] $c5 [expr {$d + 0.03}]
 # keeps its width. Its outer stripes are vdd and its middle one s2.
 lassign [diff M9] x0 y0 x1 y1
 device M7 pfet_01v8_lvt [expr {$x0 + 0.04}] [expr {$y1 + 0.27}] turned \
-    w 3 l 1 nf 2 topc 1 botc 0
+    w 1 l 1 nf 2 topc 1 botc 0
 
 # outer stripes to the rail of M12 and to the vdd rail
 lassign [diff M7] x0 y0 x1 y1
@@ -375,6 +375,9 @@ set ySrc [expr {[lindex [diff M8] 3] - 0.30}]
 foreach dev {M9 M8} {via1 [stripe $dev right] $ySrc}
 m2h [stripe M9 right] [stripe M8 right] $ySrc
 set x [expr {([stripe M9 right] + [stripe M8 right]) / 2.0}]
+lassign [diff M7] tx0 ty0 tx1 ty1
+set x [expr {min(max($x, $tx0 + 0.30), $tx1 - 0.30)}]
+m2h [expr {min($x, [stripe M9 right])}] [expr {max($x, [stripe M8 right])}] $ySrc
 rect metal2 [expr {$x - 0.10}] $ySrc [expr {$x + 0.10}] $s2Mid
 via1 $x $s2Mid
 

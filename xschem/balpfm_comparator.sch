@@ -146,7 +146,7 @@ N 440 -410 440 -470 {}
 N 440 -350 440 -200 {}
 C {lab_pin.sym} 400 -380 0 0 {name=l10 sig_type=std_logic lab=vb}
 N 440 -380 440 -350 {}
-T {N tail, 5.9 uA idle at tt} 560 -390 0 0 0.2 0.2 {}
+T {N tail, 5.7 uA idle at tt} 560 -390 0 0 0.2 0.2 {}
 T {Feedback resistor} 1000 -1240 0 0 0.3 0.3 {}
 T {440 kOhm in 16 bars of high_po: gain near 10} 1000 -1200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1040 -380 0 0 {name=R1
@@ -286,7 +286,7 @@ C {lab_pin.sym} 1240 -310 0 1 {name=l27 sig_type=std_logic lab=out}
 T {Second stage} 1520 -1240 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1740 -1000 0 0 {name=M7
 L=1
-W=6
+W=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -304,7 +304,7 @@ N 1580 -930 1880 -930 {}
 C {lab_wire.sym} 1820 -930 0 0 {name=l28 sig_type=std_logic lab=s2}
 C {lab_pin.sym} 1720 -1000 0 0 {name=l29 sig_type=std_logic lab=vb}
 N 1760 -1000 1760 -1030 {}
-T {3 x W: drives the drawn o2 load, idles near zero} 1880 -1010 0 0 0.2 0.2 {}
+T {tail from vb, sets the second stage current} 1880 -1010 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1560 -860 0 0 {name=M8
 L=0.4
 W=1.6
