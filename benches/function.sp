@@ -76,53 +76,48 @@ Breset   resetting 0       v = (v(vdd) - v(xdut.xcore.rst_b))/v(vdd)
 * itself can fall inside one step, and the counter's latches settle in the
 * wrong state.
 .option trtol=1 chgtol=1e-17
-.tran 1n 100u
 
 * ----------------------------------------------------------------------------
-* Counts read in each gap; sub-integrations 1 and 2 settle
+* Counts read in each gap, 500 ns in; sub-integrations 1 and 2 settle
 * ----------------------------------------------------------------------------
-.meas tran read1  find v(reading) at=9.5u
-.meas tran read2  find v(reading) at=19.5u
-.meas tran read3  find v(reading) at=29.5u
-.meas tran read4  find v(reading) at=39.5u
-.meas tran read5  find v(reading) at=49.5u
-.meas tran read6  find v(reading) at=59.5u
-.meas tran read7  find v(reading) at=69.5u
-.meas tran read8  find v(reading) at=79.5u
-.meas tran read9  find v(reading) at=89.5u
-.meas tran read10 find v(reading) at=99.5u
+.control
+tran 1n 100u
+let vsup  = v(vdd)[0]
+let iph_a = @ipd[dc]
+let counts = 0
+foreach k 3 4 5 6 7 8 9 10
+  let tread = ($k - 1)*10e-6 + 9.5e-6
+  meas tran read find v(reading) at=$&tread
+  let counts = counts + floor(read/vsup + 0.5)
+end
 
-.meas tran sub1  param='floor(read1/vdd + 0.5)'
-.meas tran sub2  param='floor(read2/vdd + 0.5)'
-.meas tran sub3  param='floor(read3/vdd + 0.5)'
-.meas tran sub4  param='floor(read4/vdd + 0.5)'
-.meas tran sub5  param='floor(read5/vdd + 0.5)'
-.meas tran sub6  param='floor(read6/vdd + 0.5)'
-.meas tran sub7  param='floor(read7/vdd + 0.5)'
-.meas tran sub8  param='floor(read8/vdd + 0.5)'
-.meas tran sub9  param='floor(read9/vdd + 0.5)'
-.meas tran sub10 param='floor(read10/vdd + 0.5)'
-.meas tran counts  param='sub3 + sub4 + sub5 + sub6 + sub7 + sub8 + sub9 + sub10'
-
-* reset pulses between reads, in widths of the first measured pulse
-.meas tran tfall       when v(xdut.xcore.rst_b)='vdd/2' fall=1 from=19.5u
-.meas tran trise       when v(xdut.xcore.rst_b)='vdd/2' rise=1 from=19.5u
-.meas tran pulses      integ v(resetting) from=19.5u to=99.5u
-.meas tran resets      param='floor(pulses/(trise - tfall) + 0.5)'
-.meas tran lost_counts param='resets - counts'
+* reset pulses over the same eight sub-integrations, counted edge by edge,
+* since a pulse released at the end of a gap is shorter than the rest
+let high    = v(resetting) gt 0.5
+let npts    = length(high)
+let rising  = (high[1,npts-1] - high[0,npts-2]) gt 0.5
+let later   = time[1,npts-1]
+let inside  = (later gt 19.5e-6)*(later lt 99.5e-6)
+let resets  = mean(rising*inside)*(npts - 1)
+let lost_counts = resets - counts
 
 * residue at mid-gap before and after the eight measured sub-integrations
-.meas tran va find v(xdut.xcore.integ) at=19.5u
-.meas tran vb find v(xdut.xcore.integ) at=99.5u
-.meas tran reading_na param='(counts*120e-15 + 400e-15*(va - vb))/80e-6*1e9'
-.meas tran count_error_pct param='100*(reading_na*1e-9/iph - 1)'
+meas tran va find v(xdut.xcore.integ) at=19.5u
+meas tran vb find v(xdut.xcore.integ) at=99.5u
+let reading_na = (counts*120e-15 + 400e-15*(va - vb))/80e-6*1e9
+let count_error_pct = 100*(reading_na*1e-9/iph_a - 1)
 
 * charge the photodiode path removed, as in the calcharge bench
-.meas tran qreset integ i(Vrst) from=19.5u to=99.5u
-.meas tran photo_error_pct param='((-qreset + 400e-15*(va - vb))/(iph*80e-6) - 1)*100'
+meas tran qreset integ i(Vrst) from=19.5u to=99.5u
+let photo_error_pct = ((-qreset + 400e-15*(va - vb))/(iph_a*80e-6) - 1)*100
 
 * supply power over the measured window, references excluded
-.meas tran isupply avg i(Vdd) from=19.5u to=99.5u
-.meas tran power_uw param='-isupply*vdd*1e6'
+meas tran isupply avg i(Vdd) from=19.5u to=99.5u
+let power_uw = -isupply*vsup*1e6
+
+print counts resets lost_counts va vb reading_na count_error_pct photo_error_pct power_uw
+.endc
+
+.endc
 
 .end
