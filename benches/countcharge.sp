@@ -107,8 +107,8 @@ let code31_fc = $code31
 * share no results, so the two sigmas are typed in from the rows
 * comparator_offset and mirror_ratio of the last whole run, kept in
 * runs/signoff_table.md.
-let offset_sigma_mv  = 1.84
-let mirror_sigma_pct = 0.409
+let offset_sigma_mv  = 1.74
+let mirror_sigma_pct = 0.442
 let allowance_pct  = 3*offset_sigma_mv/300*100 + 3*mirror_sigma_pct
 let spare_low_pct  = (120/code0_fc - 1)*100 - allowance_pct
 let spare_high_pct = (code31_fc/120 - 1)*100 - allowance_pct
