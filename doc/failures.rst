@@ -90,11 +90,13 @@ runs named are schematic runs of the channel or of one block.
     loads on ``out`` (10.7 fF) and ``vb`` (14.3 fF) slowed the first
     stage, and about 1 fF on each of ``o2`` and ``o3`` slowed the weak
     second stage and the minimum first inverter by about 1 ns per fF.
-    The second stage's tail was made three times as wide, its pair
-    1.6/0.4 instead of 0.8/0.8 (same area, so the same offset), its
-    mirror three times as wide, and the first inverter twice minimum. The
-    extracted comparator now crosses in 11.1 ns at ss and the core's
-    ``trip_delay`` is 15.8 ns at ss_cold.
+    The second stage's pair became 1.6/0.4 instead of 0.8/0.8 (the same
+    area, so the same offset), its mirror three times as wide, and the
+    first inverter twice minimum. A tail three times as wide was tried
+    as well and dropped, since it was slower by 0.4 ns at ss and drew
+    26 uA instead of 20 uA at ff with ``integ`` idle (schematic with the
+    drawn loads added by hand). The core's
+    ``trip_delay`` is now 15.5 ns at ss_cold (core bench, extracted).
 
 12. Trim bank out of step after extraction
     With plates sized as 1, 2, 4, 8 and 16 times 4.13 fF, the extracted
@@ -127,3 +129,12 @@ runs named are schematic runs of the channel or of one block.
     size. With one fixed seed, both together gave 0.37 % against 0.43 %,
     and four times the width of the LVT cascodes gave no change. The area that 0.3 % would need was not spent on a block that
     a column of channels will share, and the row stays open.
+
+16. Reset pulses over-counted at ff_hot
+    The function bench counted reset pulses as the time ``rst_b`` spent
+    low divided by the width of the first pulse after the read. At
+    ff_hot that pulse was the one released when a gap ended, 26 ns wide
+    against about 32 ns for the rest, so the bench found 89 pulses where
+    the counter had read 73 and ``counts_read`` failed, while the
+    conversion error (+8.8 %) showed no count lost. The bench now counts
+    the rising edges of the reset one by one.
