@@ -141,13 +141,19 @@ record:
 	@mkdir -p runs
 	{ echo "Copied by make record from build/signoff/balpfm/spec/table.md after make test."; echo; \
 	  cat $(BUILD)/signoff/balpfm/spec/table.md; } > runs/signoff_table.md
-	{ echo "# written by make record from build/signoff/balpfm after make test"; \
-	  echo "# bench corner minutes, from the netlist written at start to the log at the end"; \
-	  for dir in $(BUILD)/signoff/balpfm/spec/*/*/; do \
+	{ echo "# written by make record from build/signoff/*/spec after make test"; \
+	  echo "# configuration bench corner minutes, from the first netlist written to the last log (samples together)"; \
+	  declare -A first last; \
+	  for dir in $(BUILD)/signoff/*/spec/*/*/; do \
 	    [ -f $$dir/run.log ] || continue; \
+	    corner=$$(basename $$dir); corner=$${corner%%_sample_*}; \
+	    bench=$$(basename $$(dirname $$dir)); config=$$(basename $$(dirname $$(dirname $$(dirname $$dir)))); \
+	    key="$$config $$bench $$corner"; \
 	    start=$$(stat -c %Y $$dir/cells.spice); end=$$(stat -c %Y $$dir/run.log); \
-	    echo "$$(basename $$(dirname $$dir)) $$(basename $$dir) $$(( (end - start + 30) / 60 ))"; \
-	  done; } > runs/ci_times.txt
+	    [ -z "$${first[$$key]:-}" ] || [ $$start -lt $${first[$$key]} ] && first[$$key]=$$start; \
+	    [ -z "$${last[$$key]:-}" ] || [ $$end -gt $${last[$$key]} ] && last[$$key]=$$end; \
+	  done; \
+	  for key in "$${!first[@]}"; do echo "$$key $$(( ($${last[$$key]} - $${first[$$key]} + 30) / 60 ))"; done | sort; } > runs/ci_times.txt
 	@cat runs/signoff_table.md runs/ci_times.txt
 
 clean:
