@@ -8,14 +8,15 @@ balpfm design review of the plan
 The plan of the channel was reviewed before any circuit was drawn, by
 working concrete cases through it at the worst corner and recomputing its
 budgets. A second reading of the plan against the specification added the
-cases of section 3. The tables below keep each finding with its severity,
-the fix that the design carries, and the test or run that covers it. A
-finding marked *not yet covered* belongs to a part that is not built; it
-stands in ``signoff/pending``.
+case of section 3, and a later review of the work planned for the drawn
+core, the model and the logic added the findings of section 4. The tables
+keep each finding with its severity, the fix that the design carries, and
+the test or run that covers it. A finding marked *not yet covered* belongs
+to a part that is not built; it stands in ``signoff/pending``.
 
-Figures quoted here come from ``signoff sim`` runs of the schematic with
-estimated wire loads (no layout is drawn yet). Each names its bench and
-corner.
+Figures quoted here come from ``signoff sim`` runs with the four drawn
+leaves of the core extracted and the calibration source and counter as
+schematics. Each names its bench and corner.
 
 2. Findings of the first review
 ===============================
@@ -36,13 +37,14 @@ The first table lists the ten findings against the plan.
        junctions, wiring and the charge lost a count move code 16 off
        120 fC, and code 0 at ss_cold cannot reach it.
      - serious
-     - C(code) is the whole charge a count. The main plate was sized from
-       the channel (11.7 um square) and the trim bits are single plates.
+     - C(code) is the whole charge a count. The main plate is sized from
+       the extracted channel (9.97 um square), and the trim plates from
+       each bit's extracted weight.
      - ``countcharge`` at every corner gives the charge a count at codes
-       0, 16 and 31 (row ``trim_range``): 115.3 fC at code 0 at ss_cold
-       and 126.6 fC at code 31 at ff_hot bracket 120 fC. ``function`` at
-       every corner (rows ``function_tt`` and ``function``): -3.4 % at
-       tt, -13.8 % at ss_cold, +9.7 % at ff_hot.
+       0, 16 and 31 (row ``trim_range``): 111.5 fC at code 0 at ss_cold
+       and 128.7 fC at code 31 at ff_hot bracket 120 fC. ``function`` at
+       every corner (rows ``function_tt`` and ``function``): -3.47 % at
+       tt, -13.19 % at ss_cold, +8.83 % at ff_hot.
    * - 2
      - A calibration current steered to a dump in every gap leaves its
        park node at the dump level, and rejoining ``integ`` moves 23 to
@@ -52,10 +54,9 @@ The first table lists the ten findings against the plan.
        direct-injection path, with its own 2 pF park node ``pc`` and a
        replica hold switch driven like the real one.
      - ``calcharge`` at tt, run by ``make review``: charge drawn from
-       ``vrst`` plus the residue change against 100 nA x 80 us, +0.085 %.
-       The photodiode path gives the same figure in ``function`` (row
-       ``photo_charge``), -0.04 % at tt, so the two paths agree within
-       0.13 %.
+       ``vrst`` plus the residue change against 100 nA x 80 us,
+       +0.106 %. The photodiode path gives +0.004 % in ``function`` at tt
+       (row ``photo_charge``).
    * - 3
      - The self-biased comparator starves at ss, 1.62 V, 0 C with inputs
        near 0.9 V, and the crossing delay reaches 0.2 to 0.6 us.
@@ -63,8 +64,8 @@ The first table lists the ten findings against the plan.
      - ``vth`` 0.75 V, ``vrst`` 1.05 V, ``vbdi`` 0.80 V, and LVT devices in
        the comparator and in the PMOS switches on ``integ``.
      - ``trip`` at every corner prints ``comparator_ua`` beside
-       ``delay_ns`` (row ``trip_delay``): 11.8 ns with 1.87 uA at
-       ss_cold.
+       ``delay_ns`` (row ``trip_delay``): 15.44 ns ns with 2.77 uA uA at
+       ss_cold; the drawn core alone gives 15.47 ns ns there.
    * - 4
      - A search that keeps a bit when the count exceeds the target
        truncates, and the gain budget comes to 2.7 %.
@@ -81,8 +82,9 @@ The first table lists the ten findings against the plan.
      - ``gaprace`` at tt, run by ``make review``: 2 nA, a 20 pA sink on
        ``integ``, and the level at the gap start swept so that the
        decision falls from the gap start to after its end; counts read
-       must equal reset pulses (GAPRACE). ``function`` checks the same at
-       100 nA at every corner (row ``counts_read``).
+       equal reset pulses in every case (``count_slips`` 0).
+       ``function`` checks the same at 100 nA at every corner (row
+       ``counts_read``).
    * - 6
      - The dark bench started at the leakage balance, where the slope is
        zero by construction, and the default gmin adds about 1 pA a
@@ -90,7 +92,7 @@ The first table lists the ten findings against the plan.
      - serious (verification)
      - ``integ`` starts at 0.80, 0.90 and 1.00 V with the photodiode node
        settled, and gmin is 1e-15 S.
-     - ``dark`` at ff_hot, three starts (row ``dark``): 2.5 to 2.6 pA.
+     - ``dark`` at ff_hot, three starts (row ``dark``): 1.38 pA pA.
    * - 7
      - Parked charge returns as a burst, and slowly at low current, so a
        model that returns it at once is off by up to 1.4 % on the trip
@@ -104,8 +106,10 @@ The first table lists the ten findings against the plan.
      - minor
      - The replica hold switch leaves the same charge in calibration.
      - Covered in part: ``calcharge`` and ``function`` at tt agree on the
-       charge removed, but the charge left a count by each switch is not
-       yet measured on its own.
+       charge removed. A run of the drawn direct-injection path alone at
+       tt gave 0.326 fC left on ``integ`` by the hold switch and 0.336 fC
+       by its replica, within the 0.05 fC budget; that run is not a bench
+       of the project.
    * - 9
      - The first sinc2 reading after calibration spans a calibration
        frame and reads about 46 nA with 2 nA applied.
@@ -115,15 +119,16 @@ The first table lists the ten findings against the plan.
    * - 10
      - The CI time estimate was about half the recount.
      - minor
-     - Recounted; long benches run first with ``minutes`` set.
-     - The time of each bench in one whole ``signoff run`` is recorded
-       in ``runs/ci_times.txt``.
+     - Recounted; long benches run first with ``minutes`` set, and the
+       review benches moved out of CI.
+     - The time of each bench in one whole ``make test`` is recorded in
+       ``runs/ci_times.txt``.
 
-3. Cases of the second reading
-==============================
+3. Case of the second reading
+=============================
 
-The second table lists the cases that the second reading raised, with the
-shortest run that showed each.
+The second table lists the case that the second reading raised, with the
+shortest run that showed it.
 
 .. list-table::
    :header-rows: 1
@@ -139,15 +144,68 @@ shortest run that showed each.
        offset and mirror error, so a good part can end at a rail and
        raise ``cal_fail``.
      - held
-     - The main plate was enlarged by about 2 % so that the two ends of
-       the range have equal spare. ``cal_fail`` is to be raised from the
-       count of a check frame at the final code; that part of the logic
-       is not built yet.
-     - ``countcharge`` at ss_cold and ff_hot (row ``trim_range``). Before
-       the fix code 31 at ff_hot gave 123.4 fC, 2.8 % above 120 fC before
-       any allowance. After it, the spare left after 2 % for offset and 1 %
-       for the mirror is 1.1 % at ss_cold and 2.5 % at ff_hot, so a part at
-       those allowances still trims; the plan's 2 % at each end is not
-       reached at ss_cold and stands in ``signoff/pending``. With the
-       comparator's measured offset sigma of 3.0 mV the offset allowance
-       would be 3 %, and the spare at ss_cold would be gone.
+     - The bank is centred between code 0 at ss_cold and code 31 at
+       ff_hot on the extracted channel, and its allowances come from the
+       measured mismatch: 3 sigma of the comparator's offset on the 0.3 V
+       step and 3 sigma of the mirror's ratio, 3.06 % in all.
+       ``cal_fail`` is to be raised from the count of a check frame at the
+       final code; that part of the logic is not built yet.
+     - ``countcharge`` at ss_cold and ff_hot (row ``trim_range``): the
+       spare after the allowances is 4.6 % % at ss_cold and 4.2 % % at
+       ff_hot. Before the recentring the first channel left 1.1 % at
+       ss_cold after fixed allowances of 3 %.
+
+4. Findings of the later review
+===============================
+
+The third table lists the findings against the work planned for the drawn
+core, the model and the logic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 9 25 32
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 11
+     - Once a leaf is drawn its extraction is simulated, so a fault
+       patched into its schematic reaches nothing and goes uncaught.
+     - serious
+     - The one-shot's slip (trigger gates on ``blank`` instead of
+       ``blank_b``) is a patch to its layout script, caught by LVS of the
+       core. The circuit fault is an open input unit of the calibration
+       mirror, a schematic that stays undrawn, caught by
+       ``mirror_accuracy``.
+     - The faults of both configurations in one whole ``make test``.
+   * - 12
+     - A model fault that only ``gain_error`` catches costs 24 model runs
+       and pushes CI past 30 minutes.
+     - serious
+     - The model-moving fault is to aim at ``reading_error``.
+     - Not yet covered: the model is not built.
+   * - 13
+     - The kit's MIM generator clamps a plate below 2.0 um to 2.0 um, so
+       trim bits 0 and 1 fail LVS or make the bank non-monotonic.
+     - serious
+     - Every plate of the bank is painted from the MIM layers; bit 0 is
+       1.0 um square (capm.1) and the others are sized from each bit's
+       extracted weight.
+     - LVS of the drawn core; extracted bits of 4.91, 9.83, 19.63, 39.29
+       and 78.55 fF at tt, so every code step is positive.
+   * - 14
+     - The start-up calibration is seven frames, 4.48 ms, and takes about
+       5.5 hours at the function bench's step.
+     - moderate
+     - A larger maximum step is to be proved against ``counts_read``.
+     - Not yet covered: ``make calibrate`` and the logic are not built.
+   * - 15
+     - A locked corner cannot take a per-corner ``vbp``, so the core's
+       own bench cannot set it as a parameter.
+     - minor
+     - The core's bench makes ``vbp`` with a kit PMOS diode carrying
+       100 nA from the bench, as the calibration source does.
+     - ``trip`` of ``signoff/balpfm_core.toml`` at three corners:
+       11.50 ns, 15.47 ns and 8.11 ns ns.
