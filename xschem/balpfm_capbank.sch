@@ -161,7 +161,10 @@ N 480 -240 740 -240 {lab=integ}
 N 740 -240 1000 -240 {lab=integ}
 N 1000 -240 1260 -240 {lab=integ}
 N 1260 -240 1520 -240 {lab=integ}
-T {balpfm_capbank.sch: integration capacitor, binary trim and reset switch} -1180 -560 0 0 0.4 0.4 {}
+T {========================================================================
+balpfm_capbank.sch
+Integration capacitor, binary trim and reset switch
+========================================================================} -1180 -680 0 0 0.4 0.4 {}
 T {trim inverters} -1140 -500 0 0 0.3 0.3 {}
 T {integration capacitor, reset switch and trim bits} 100 -500 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} -1100 -340 0 0 {name=Minvp0 W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=pfet_01v8}
