@@ -114,7 +114,11 @@ project's own rows at each corner of the row. Figures come from `signoff
 sim` runs of each bench at its corners, with the four drawn leaves
 extracted and the calibration source and counter as schematics; the
 `trip_delay` of the core comes from the core's extraction alone. The
-whole `make test` keeps its table in `runs/signoff_table.md`.
+whole `make test` keeps its table in `runs/signoff_table.md`, where
+`signoff` marks a row "met on the schematic" because the calibration source
+and counter in its bench are schematics; one whole `.ci/run` on a clean
+clone gave the same figures and took 12 minutes on 8 cores, with the time
+of each bench in `runs/ci_times.txt`.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
@@ -167,7 +171,7 @@ These runs are too long for CI and are recorded in `runs/`, failures too.
 | Target | What it runs | Record |
 |---|---|---|
 | `make review` | `calcharge` (calibration replica charge against 8.0 pC) and `gaprace` (counts read against reset pulses when the decision races the read and clear at 2 nA), both at tt | `runs/review_tt.txt`: calibration charge +0.106 %, no count slip in the gap race |
-| `make crossings` | the shortest bench of each block at ss 1.62 V 0 C with typical passives, ff 1.62 V 70 C, ss with low passives and ff 1.98 V with high passives | `runs/crossings.txt`: CROSSPLACEHOLDER |
+| `make crossings` | the shortest bench of each block at ss 1.62 V 0 C with typical passives, ff 1.62 V 70 C, ss with low passives and ff 1.98 V with high passives | `runs/crossings.txt`: every row that holds at every corner is met at all four; the two rows set at tt alone (`function_tt`, `power`) are reported there as missed, up to -9.4 % and 46.7 uW, which gives `signoff sim` its exit 1 in the record |
 | `make noise` | the comparator's `.noise` | `runs/comparator_noise.txt` |
 | `make record` | copies the table of the last `make test` and the time of each bench | `runs/signoff_table.md`, `runs/ci_times.txt` |
 
