@@ -90,7 +90,7 @@ The leaves are listed below with the matching that each carries.
 | Leaf | Size (um) | Matching |
 |---|---|---|
 | `balpfm_di` | 12.74 x 14.08 | direct-injection NMOS, hold switch and dump each above its replica, same orientation and surroundings |
-| `balpfm_capbank` | 39.5 x 12.7 | main plate and trim plates in one row at equal spacing; plates painted from the MIM layers, bit 0 at the 1.0 um minimum |
+| `balpfm_capbank` | 39.28 x 12.72 | main plate and trim plates in one row at equal spacing; plates painted from the MIM layers, bit 0 at the 1.0 um minimum |
 | `balpfm_comparator` | 34.09 x 28.85 | both input pairs ABBA in 2-finger units with end dummies; 16 high-poly bars with a dummy bar at each end |
 | `balpfm_oneshot` | 53.97 x 8.50 | none; `vbp` kept between quiet nets |
 
