@@ -57,7 +57,8 @@ Ccnt     cnt      0        5f
 * Third crossing of vth, once pd has settled, to the hold switch gate at
 * vdd/2. The capacitance on integ moves with the corner, so a first run
 * measures the slope 20 ns before the crossing and the photocurrent is
-* scaled to give 0.5 mV/ns in the second.
+* scaled to give 0.5 mV/ns in the second. The measures of the first run are
+* cleared before the second, so that a failure there cannot reuse them.
 * ----------------------------------------------------------------------------
 .control
 let half = 0
@@ -66,6 +67,7 @@ repeat 2
   alterparam iph = $&iph_now
   reset
   tran 1n 4u
+  unlet tcross vbefore
   let half = v(vdd)[0]/2
   meas tran tcross when v(xcore.integ)=0.75 fall=3
   let tstart = tcross - 20n

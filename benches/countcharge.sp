@@ -76,6 +76,7 @@ Cload4   count4   0        5f
 alterparam code=0
 reset
 tran 5n 15u
+unlet tfirst tlast
 meas tran tfirst when v(xdut.xcore.rst_b)=0.9 fall=1 from=4u
 meas tran tlast  when v(xdut.xcore.rst_b)=0.9 fall=6 from=4u
 let charge = 100e-9*(tlast - tfirst)/5*1e15
@@ -84,6 +85,7 @@ set code0 = $&charge
 alterparam code=16
 reset
 tran 5n 15u
+unlet tfirst tlast
 meas tran tfirst when v(xdut.xcore.rst_b)=0.9 fall=1 from=4u
 meas tran tlast  when v(xdut.xcore.rst_b)=0.9 fall=6 from=4u
 let charge = 100e-9*(tlast - tfirst)/5*1e15
@@ -92,12 +94,15 @@ set code16 = $&charge
 alterparam code=31
 reset
 tran 5n 15u
+unlet tfirst tlast
 meas tran tfirst when v(xdut.xcore.rst_b)=0.9 fall=1 from=4u
 meas tran tlast  when v(xdut.xcore.rst_b)=0.9 fall=6 from=4u
 let charge = 100e-9*(tlast - tfirst)/5*1e15
 set code31 = $&charge
 
-* Each analysis is a plot of its own, so the results are carried as variables.
+* Each analysis is a plot of its own, so the results are carried as
+* variables. tfirst and tlast are cleared before each code, since a failed
+* meas would keep the previous code's value.
 let code0_fc  = $code0
 let code16_fc = $code16
 let code31_fc = $code31

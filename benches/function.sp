@@ -85,8 +85,11 @@ tran 1n 100u
 let vsup  = v(vdd)[0]
 let iph_a = @ipd[dc]
 let counts = 0
+* A failed meas keeps its old value, so read is cleared before each one
+* and a failure stops the run instead of repeating a count.
 foreach k 3 4 5 6 7 8 9 10
   let tread = ($k - 1)*10e-6 + 9.5e-6
+  unlet read
   meas tran read find v(reading) at=$&tread
   let counts = counts + floor(read/vsup + 0.5)
 end
@@ -116,8 +119,6 @@ meas tran isupply avg i(Vdd) from=19.5u to=99.5u
 let power_uw = -isupply*vsup*1e6
 
 print counts resets lost_counts va vb reading_na count_error_pct photo_error_pct power_uw
-.endc
-
 .endc
 
 .end

@@ -11,8 +11,8 @@ Vth      vth_s    0        0.75
 Rth      vth_s    vth      10k
 
 * ----------------------------------------------------------------------------
-* integ falls through vth at 0.01 mV/ns, slow enough that the lag of the
-* comparator moves the level by under 0.1 mV
+* integ falls through vth at 0.01 mV/ns, so the comparator's lag moves the
+* level by about the same small amount in every sample
 * ----------------------------------------------------------------------------
 Vramp    ramp     0        pwl(0 0.80 300n 0.77 3.3u 0.73)
 Rramp    ramp     integ    1k

@@ -146,7 +146,7 @@ N 440 -410 440 -470 {}
 N 440 -350 440 -200 {}
 C {lab_pin.sym} 400 -380 0 0 {name=l10 sig_type=std_logic lab=vb}
 N 440 -380 440 -350 {}
-T {N tail, 5.7 uA idle at tt} 560 -390 0 0 0.2 0.2 {}
+T {N tail, about 6 uA idle at tt} 560 -390 0 0 0.2 0.2 {}
 T {Feedback resistor} 1000 -1240 0 0 0.3 0.3 {}
 T {440 kOhm in 16 bars of high_po: gain near 10} 1000 -1200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1040 -380 0 0 {name=R1

@@ -124,7 +124,7 @@ of each bench in `runs/ci_times.txt`.
 |---|---|---|---|---|---|
 | `trip_delay` (core): crossing to hold switch gate at vdd/2, 0.5 mV/ns | at most 20 ns | 11.50 ns | 15.47 ns | 8.11 ns | `core_trip.sp` |
 | `trip_delay`: the same in the channel's leaves | at most 20 ns | 11.47 ns | 15.44 ns | 8.09 ns | `trip` |
-| comparator current near the threshold (reported) | | 8.30 uA | 2.77 uA | 24.6 uA | `trip` |
+| comparator current with `integ` 50 mV above `vth` (reported) | | 8.30 uA | 2.77 uA | 24.6 uA | `trip` |
 | `function_tt`: conversion error at 100 nA, code 16 | within 5 % at tt | -3.47 % | | | `function` |
 | `function`: conversion error at 100 nA, code 16 | within 16 % | -3.47 % | -13.19 % | +8.83 % | `function` |
 | `power`: supply power at 100 nA | at most 20 uW at tt | 15.58 uW | 6.54 uW | 47.2 uW | `function` |
