@@ -117,7 +117,7 @@ extracted and the calibration source and counter as schematics; the
 whole `make test` keeps its table in `runs/signoff_table.md`, where
 `signoff` marks a row "met on the schematic" because the calibration source
 and counter in its bench are schematics; one whole `.ci/run` on a clean
-clone gave the same figures and took 12 minutes on 8 cores, with the time
+clone gave the same figures and took 12 to 13 minutes on 8 cores, with the time
 of each bench in `runs/ci_times.txt`.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
