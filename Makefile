@@ -129,7 +129,7 @@ wireloads: netlists layout
 # ----------------------------------------------------------------------------
 test: netlists layout
 	@status=0; \
-	python3 -m unittest discover -s tests || status=1; \
+	python3 -m pytest -q tests || status=1; \
 	for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo; echo "Open items (signoff/pending):"; grep -v '^#' signoff/pending | sed '/^$$/d; s/^/  /'; \
 	exit $$status

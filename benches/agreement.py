@@ -1,0 +1,95 @@
+#!/usr/bin/env python3
+# ============================================================================
+# agreement.py: model against the extracted core, mean trip period
+# ============================================================================
+
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+from model import ROOT, fail, need, parameters, spice
+
+from balpfm.measure import falling_edges, mean_period, read_waveform
+
+CURRENTS_NA   = [20, 150]
+WINDOW_S      = (19.5e-6, 99.5e-6)   # eight sub-integrations after two settle
+RESET_LEVEL_V = 0.9
+
+
+def transistor_period(folder, header, netlist, current_na):
+    deck = (ROOT / "benches" / "agreement_core.sp").read_text()
+    deck = deck.replace(".param iph = 20n", f".param iph = {current_na}n")
+    if f".param iph = {current_na}n" not in deck:
+        fail("agreement_core.sp has no '.param iph = 20n' line to set")
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "agreement_core.sp").write_text(deck)
+    spice_run(folder, header, netlist)
+    times, values = read_waveform(folder / "resets.txt")
+    return mean_period(falling_edges(times, values, RESET_LEVEL_V), *WINDOW_S)
+
+
+def spice_run(folder, header, netlist):
+    lines = (folder / "agreement_core.sp").read_text().splitlines()
+    body = [line.replace("../spice/", f"{ROOT}/spice/") for line in lines[1:]]
+    (folder / "run.sp").write_text("\n".join([lines[0], f".include {header}",
+                                              f".include {netlist}"] + body) + "\n")
+    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    env = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
+    run = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=env,
+                         capture_output=True, text=True)
+    (folder / "ngspice.log").write_text(run.stdout + run.stderr)
+    if run.returncode != 0:
+        fail(f"ngspice exit {run.returncode}, see {folder}/ngspice.log")
+
+
+def model_period(folder, params, current_na):
+    folder.mkdir(parents=True, exist_ok=True)
+    lines = [f"`define {name:<13} {value!r}" for name, value in params.items()]
+    lines.append(f"`define IPH           {current_na * 1e-9!r}")
+    (folder / "model_params.svh").write_text("\n".join(lines) + "\n")
+    sources = [str(ROOT / "model/balpfm_model.sv"), str(ROOT / "benches/agreement_tb.sv")]
+    build = subprocess.run(["iverilog", "-g2012", "-I", str(folder), "-o", "agreement.vvp"]
+                           + sources, cwd=folder, capture_output=True, text=True)
+    if build.returncode != 0:
+        fail(f"iverilog in {folder}: {build.stderr.strip()}")
+    run = subprocess.run(["vvp", "-n", "agreement.vvp"], cwd=folder, capture_output=True, text=True)
+    (folder / "vvp.log").write_text(run.stdout + run.stderr)
+    if run.returncode != 0 or "$finish called" not in run.stdout + run.stderr:
+        fail(f"vvp in {folder} did not finish, see vvp.log")
+    edges = [float(line) * 1e-9
+             for line in (folder / "model_resets.txt").read_text().split()]
+    return mean_period(edges, *WINDOW_S)
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", ""))
+    header = os.environ.get("SIGNOFF_HEADER")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if not folder.is_dir() or not header or not netlist:
+        fail("SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
+    temp_c = float(os.environ["SIGNOFF_TEMP"])
+    seed = int(os.environ.get("SIGNOFF_SEED") or 1)
+
+    # the model's parameters come from the same block runs as the model bench
+    blocks = spice("model_blocks.sp", folder / "blocks", header, netlist)
+    need(blocks, ["cap_code0_ff", "cap_code1_ff", "cap_code2_ff", "cap_code4_ff",
+                  "cap_code8_ff", "cap_code16_ff", "vt_di_mv", "mirror_ratio",
+                  "comp_noise_uv"], "model_blocks.sp")
+    count = spice("model_count.sp", folder / "count", header, netlist)
+    need(count, ["charge_50n_fc", "charge_200n_fc", "crossing_ns", "hold_ns"], "model_count.sp")
+    params = parameters(blocks, count, temp_c, seed)
+
+    errors = []
+    for current in CURRENTS_NA:
+        measured = transistor_period(folder / f"core_{current}n", header, netlist, current)
+        modelled = model_period(folder / f"model_{current}n", params, current)
+        error = (modelled / measured - 1) * 100
+        errors.append(error)
+        print(f"period_{current}n_us = {measured * 1e6:.5f}")
+        print(f"model_period_{current}n_us = {modelled * 1e6:.5f}")
+    print(f"period_error_pct = {max(errors, key=abs):.4f}")
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,120 @@
+balpfm model blocks: integ capacitance, injection slope, mirror, comparator noise
+* ============================================================================
+* model_blocks.sp: small-signal blocks behind the real-number model
+* ============================================================================
+*
+* Run by benches/model.py, which puts the corner's header and cell netlist
+* in front. Four separate islands share one circuit.
+
+.param code = 0
+.param idi  = 20n
+
+Vdd      vdd      0        {vdd}
+Vth      vth      0        0.75
+Vvrst    vrst     0        1.05
+Vbdi     vbdi     0        0.80
+
+* ----------------------------------------------------------------------------
+* Integration node with every load of balpfm_core.sp, hold and reset open
+* ----------------------------------------------------------------------------
+Vhold    hold     0        {vdd}
+Vcal     cal      0        0
+Vrstb    rst_b    0        {vdd}
+Vpd      pd       0        0.35
+Vpc      pc       0        0.35
+Vtrim0   trim0    0        {vdd*(floor(code/1)  - 2*floor(code/2))}
+Vtrim1   trim1    0        {vdd*(floor(code/2)  - 2*floor(code/4))}
+Vtrim2   trim2    0        {vdd*(floor(code/4)  - 2*floor(code/8))}
+Vtrim3   trim3    0        {vdd*(floor(code/8)  - 2*floor(code/16))}
+Vtrim4   trim4    0        {vdd*(floor(code/16) - 2*floor(code/32))}
+xdi      pd pc integ vbdi hold cal vdd 0                            balpfm_di
+xcap     integ vrst rst_b trim0 trim1 trim2 trim3 trim4 vdd 0       balpfm_capbank
+xcmp     vth integ trip vdd 0                                       balpfm_comparator
+Ctrip    trip     0        2.5f
+Cwire    integ    0        3.5f
+
+* 1 GOhm holds integ at mid-swing and is 0.04 % of its reactance at 1 MHz
+Vmid     mid      0        0.90
+Rmid     mid      integ    1G
+Iac      0        integ    dc 0 ac 1
+
+* ----------------------------------------------------------------------------
+* Injection NMOS carrying idi from the photodiode node into a held integ
+* ----------------------------------------------------------------------------
+Vlow     low      0        0
+Vinteg2  integ2   0        0.90
+xdi2     pd2 pc2 integ2 vbdi low low vdd 0                          balpfm_di
+Ipd2     pd2      0        {idi}
+Vpc2     pc2      0        0.35
+
+* ----------------------------------------------------------------------------
+* Calibration mirror into a park node held at its working level
+* ----------------------------------------------------------------------------
+Iref     iref     0        1u
+Rref     iref     0        1G
+Vpcm     pcm      0        0.35
+xcal     iref pcm vbp vdd 0                                         balpfm_calsrc
+Cvbp     vbp      0        15f
+
+* ----------------------------------------------------------------------------
+* Comparator at its switching point for .noise
+* ----------------------------------------------------------------------------
+Vin      inn3     0        dc 0.75 ac 1
+xcmp3    vth inn3 trip3 vdd 0                                       balpfm_comparator
+Ctrip3   trip3    0        5f
+
+.control
+set num_threads=1
+
+* capacitance on integ at code 0 and at each single bit
+foreach c 0 1 2 4 8 16
+  alterparam code=$c
+  reset
+  ac lin 1 1meg 1meg
+  let cap = 1/(2*pi*1e6*mag(v(integ)))*1e15
+  set cap_$c = $&cap
+  destroy all
+end
+let cap_code0_ff  = $cap_0
+let cap_code1_ff  = $cap_1
+let cap_code2_ff  = $cap_2
+let cap_code4_ff  = $cap_4
+let cap_code8_ff  = $cap_8
+let cap_code16_ff = $cap_16
+
+* weak-inversion slope of the injection NMOS between 20 nA and 200 nA
+alterparam code=0
+alterparam idi=20n
+reset
+op
+let vpd_low = v(pd2)
+set vpd_20 = $&vpd_low
+alterparam idi=200n
+reset
+op
+let vpd_high = v(pd2)
+let vt_di_mv = ($vpd_20 - vpd_high)/ln(10)*1e3
+
+* mirror ratio at this run's mismatch draw
+let mirror_ratio = -i(vpcm)/1u
+set ratio = $&mirror_ratio
+set vt = $&vt_di_mv
+
+* comparator noise, integrated from 1 kHz to 1 GHz and referred to inn
+destroy all
+noise v(xcmp3.out,xcmp3.vb) vin dec 10 1k 1G 1
+setplot noise2
+let comp_noise_uv = inoise_total*1e6
+let mirror_ratio  = $ratio
+let vt_di_mv      = $vt
+let cap_code0_ff  = $cap_0
+let cap_code1_ff  = $cap_1
+let cap_code2_ff  = $cap_2
+let cap_code4_ff  = $cap_4
+let cap_code8_ff  = $cap_8
+let cap_code16_ff = $cap_16
+print cap_code0_ff cap_code1_ff cap_code2_ff cap_code4_ff cap_code8_ff cap_code16_ff
+print vt_di_mv mirror_ratio comp_noise_uv
+.endc
+
+.end

@@ -1,0 +1,75 @@
+balpfm model count: charge a count at code 16 at two currents
+* ============================================================================
+* model_count.sp: count charge, crossing delay and hold pulse for the model
+* ============================================================================
+*
+* Run by benches/model.py, which puts the corner's header and cell netlist
+* in front. The core converts with no gaps, so once the resets are periodic
+* each period draws exactly one count's charge.
+
+.include ../spice/balpfm_core.sp
+
+.param iph = 50n
+
+Vdd      vdd      0        {vdd}
+Vrst     vrst_s   0        1.05
+Rrst     vrst_s   vrst     2k
+Vth      vth_s    0        0.75
+Rth      vth_s    vth      10k
+Vbdi     vbdi_s   0        0.80
+Rbdi     vbdi_s   vbdi     10k
+Iref     iref     0        1u
+Rref     iref     0        1G
+
+Ipd      pd       0        {iph}
+Cpd      pd       0        2p
+.ic v(pd)=0.3
+
+Vgap     gap      0        0
+Vblank   blank    0        0
+Vcal     cal      0        0
+Vinit    init_s   0        pwl(0 {vdd} 500n {vdd} 501n 0)
+Rinit    init_s   init     1k
+Vhigh    high     0        {vdd}
+Vlow     low      0        0
+
+* code 16, the middle of the trim range
+xcore    pd pc vbp vrst vth vbdi gap blank cal init
++        low low low low high cnt vdd 0                             balpfm_core
+xcal     iref pc vbp vdd 0                                          balpfm_calsrc
+Ccnt     cnt      0        5f
+
+* as in countcharge.sp: the one-shot's latch needs the tight truncation error
+.option trtol=1 chgtol=1e-17
+
+.control
+set num_threads=1
+
+* 50 nA: periods 3 to 6
+alterparam iph=50n
+reset
+tran 5n 17u
+unlet tfirst tlast
+meas tran tfirst when v(xcore.rst_b)=0.9 fall=3
+meas tran tlast  when v(xcore.rst_b)=0.9 fall=6
+let q = 50e-9*(tlast - tfirst)/3*1e15
+set q50 = $&q
+
+* 200 nA: periods 4 to 10, crossing delay and hold pulse of the fifth
+alterparam iph=200n
+reset
+tran 5n 8u
+unlet tfirst tlast tdelay thold
+meas tran tfirst when v(xcore.rst_b)=0.9 fall=4
+meas tran tlast  when v(xcore.rst_b)=0.9 fall=10
+meas tran tdelay trig v(xcore.integ) val=0.75 fall=5 targ v(xcore.hold) val=0.9 rise=5
+meas tran thold  trig v(xcore.hold) val=0.9 rise=5 targ v(xcore.hold) val=0.9 fall=6
+let q = 200e-9*(tlast - tfirst)/6*1e15
+let charge_50n_fc    = $q50
+let charge_200n_fc   = q
+let crossing_ns      = tdelay*1e9
+let hold_ns          = thold*1e9
+print charge_50n_fc charge_200n_fc crossing_ns hold_ns
+.endc
+
+.end

@@ -1,0 +1,317 @@
+// ============================================================================
+// balpfm_model.sv: real-number model of the converter channel
+// ============================================================================
+
+`timescale 1ns / 1ps
+
+module balpfm_model #(
+  // integration node
+  parameter real C_BASE       = 335.0e-15,   // F, total on integ at code 0
+  parameter real C_BIT0       = 4.9e-15,     // F, trim bits
+  parameter real C_BIT1       = 9.8e-15,
+  parameter real C_BIT2       = 19.6e-15,
+  parameter real C_BIT3       = 39.3e-15,
+  parameter real C_BIT4       = 78.6e-15,
+  parameter real Q_SWITCH     = 0.0,         // C a count, switches and offset
+  parameter real V_OFFSET     = 0.0,         // V, comparator, on top of vth
+
+  // one-shot and comparator
+  parameter real T_DELAY      = 11.0e-9,     // s, crossing to hold
+  parameter real T_HOLD       = 60.0e-9,     // s, hold high for one pulse
+
+  // direct injection and park nodes
+  parameter real C_PD         = 2.0e-12,     // F, photodiode
+  parameter real C_PC         = 2.0e-12,     // F, calibration park node
+  parameter real VT_DI        = 36.0e-3,     // V, n kT/q of the injection NMOS
+
+  // calibration mirror
+  parameter real MIRROR_RATIO = 0.1,
+
+  // noise estimates
+  parameter integer NOISE     = 0,
+  parameter integer SEED      = 1,
+  parameter real TEMP_K       = 300.15,
+  parameter real V_COMP_NOISE = 0.0          // V rms at the comparator input, a trip
+) (
+  input  real        pd,
+  input  real        iref,
+  input  real        vrst,
+  input  real        vth,
+  input  logic       gap,
+  input  logic       blank,
+  input  logic       clr,
+  input  logic       cal,
+  input  logic       init,
+  input  logic [4:0] trim,
+  output logic [4:0] count
+);
+
+  localparam real Q_ELECTRON = 1.602176634e-19;
+  localparam real K_BOLTZMANN = 1.380649e-23;
+  localparam real NEVER = 1.0e30;
+
+  // --------------------------------------------------------------------------
+  // State: integ, the charge parked on each input node, the one-shot
+  // --------------------------------------------------------------------------
+  real    v_integ;          // V
+  real    q_pd;             // C parked on the photodiode (pd pulled low)
+  real    q_pc;             // C parked on the calibration park node
+  real    c_integ;          // F at the present code
+  real    v_plate [0:4];    // top plate of each trim bit while it is off
+  real    t_last;           // s, time the state refers to
+  real    t_fire;           // s, one-shot due to fire, NEVER if not armed
+  real    t_release;        // s, end of the pulse in progress, NEVER if none
+  real    v_trip;           // V, threshold of this crossing, noise included
+  logic   armed;
+  logic   pulse;
+  logic [4:0] code;
+  integer seed;
+
+  // inputs as they stood since t_last; the event loop wakes after a change
+  real    pd_was, iref_was;
+  logic   gap_was, cal_was, init_was;
+
+  function automatic real now_s();
+    return $realtime * 1.0e-9;
+  endfunction
+
+  function automatic real gauss();
+    return $dist_normal(seed, 0, 1000000) / 1.0e6;
+  endfunction
+
+  function automatic real bit_c(input integer k);
+    case (k)
+      0: return C_BIT0;
+      1: return C_BIT1;
+      2: return C_BIT2;
+      3: return C_BIT3;
+      default: return C_BIT4;
+    endcase
+  endfunction
+
+  function automatic real capacitance(input logic [4:0] c);
+    real total;
+    total = C_BASE;
+    for (int k = 0; k < 5; k++)
+      if (c[k]) total += bit_c(k);
+    return total;
+  endfunction
+
+  // --------------------------------------------------------------------------
+  // Input path: which source feeds integ and which node parks it
+  // --------------------------------------------------------------------------
+  function automatic real source_current();
+    return cal_was ? MIRROR_RATIO * iref_was : pd_was;
+  endfunction
+
+  function automatic logic held();
+    return gap_was || init_was || pulse;
+  endfunction
+
+  // The parked charge returns through the injection NMOS in weak inversion,
+  // i = I exp(q / (C VT)), so dq/dt = I (1 - exp(q / (C VT))), which solves
+  // to exp(-q(t) / (C VT)) = 1 - (1 - exp(-q0 / (C VT))) exp(-t / tau),
+  // tau = C VT / I.
+  function automatic real parked_after(input real q0, input real i_src,
+                                       input real c_node, input real t);
+    real tau, y0;
+    if (i_src <= 0.0 || q0 <= 0.0) return q0 > 0.0 ? q0 : 0.0;
+    tau = c_node * VT_DI / i_src;
+    y0  = $exp(-q0 / (c_node * VT_DI));
+    return -c_node * VT_DI * $ln(1.0 - (1.0 - y0) * $exp(-t / tau));
+  endfunction
+
+  // charge into integ over t while the path is open
+  function automatic real delivered(input real q0, input real i_src,
+                                    input real c_node, input real t);
+    return i_src * t + q0 - parked_after(q0, i_src, c_node, t);
+  endfunction
+
+  function automatic real park_c();
+    return cal_was ? C_PC : C_PD;
+  endfunction
+
+  function automatic real park_q();
+    return cal_was ? q_pc : q_pd;
+  endfunction
+
+  // --------------------------------------------------------------------------
+  // Time to the threshold from the present state, by bisection on the
+  // delivered charge, which grows monotonically with time
+  // --------------------------------------------------------------------------
+  function automatic real time_to_trip();
+    real i_src, need, lo, hi, mid;
+    i_src = source_current();
+    need  = c_integ * (v_integ - v_trip);
+    if (held() || armed || i_src <= 0.0) return NEVER;
+    if (need <= 0.0) return 0.0;
+    hi = need / i_src;
+    lo = 0.0;
+    for (int n = 0; n < 60; n++) begin
+      mid = 0.5 * (lo + hi);
+      if (delivered(park_q(), i_src, park_c(), mid) < need) lo = mid;
+      else hi = mid;
+    end
+    return hi;
+  endfunction
+
+  // --------------------------------------------------------------------------
+  // Carry the state from t_last to t
+  // --------------------------------------------------------------------------
+  task automatic advance(input real t);
+    real dt, i_src, q, charge;
+    dt = t - t_last;
+    if (dt <= 0.0) return;
+    i_src = source_current();
+
+    // input path; init holds integ at vrst and parks the input
+    if (held()) begin
+      if (cal_was) q_pc += i_src * dt;
+      else         q_pd += i_src * dt;
+    end else begin
+      q      = park_q();
+      charge = delivered(q, i_src, park_c(), dt);
+      if (NOISE != 0 && i_src > 0.0)
+        charge += gauss() * $sqrt(Q_ELECTRON * i_src * dt);
+      v_integ -= charge / c_integ;
+      if (cal_was) q_pc = parked_after(q, i_src, C_PC, dt);
+      else         q_pd = parked_after(q, i_src, C_PD, dt);
+    end
+    if (init_was) v_integ = vrst;
+
+    // the path not in use is dumped and its node settles
+    if (cal_was) q_pd = 0.0;
+    else         q_pc = 0.0;
+
+    t_last = t;
+  endtask
+
+  // --------------------------------------------------------------------------
+  // Trim: a bit switched in shares charge with the plate it left behind
+  // --------------------------------------------------------------------------
+  task automatic retrim(input logic [4:0] next);
+    real charge, total;
+    charge = c_integ * v_integ;
+    total  = c_integ;
+    for (int k = 0; k < 5; k++) begin
+      if (next[k] && !code[k]) begin
+        charge += bit_c(k) * v_plate[k];
+        total  += bit_c(k);
+      end else if (!next[k] && code[k]) begin
+        v_plate[k] = v_integ;
+        total     -= bit_c(k);
+        charge    -= bit_c(k) * v_integ;
+      end
+    end
+    code    = next;
+    c_integ = total;
+    v_integ = charge / total;
+  endtask
+
+  function automatic real threshold();
+    real v;
+    v = vth + V_OFFSET;
+    if (NOISE != 0) v += gauss() * V_COMP_NOISE;
+    return v;
+  endfunction
+
+  // --------------------------------------------------------------------------
+  // Events at the present time: pulse end, one-shot firing, a new crossing
+  // --------------------------------------------------------------------------
+  task automatic settle_events();
+    real t;
+    t = now_s();
+
+    if (pulse && t >= t_release - 1.0e-15) begin
+      pulse     = 1'b0;
+      t_release = NEVER;
+    end
+
+    if (init) begin
+      armed  = 1'b0;
+      t_fire = NEVER;
+    end
+
+    // blank holds off a due pulse until it falls
+    if (armed && t >= t_fire - 1.0e-15 && !blank && !pulse) begin
+      armed     = 1'b0;
+      t_fire    = NEVER;
+      pulse     = 1'b1;
+      t_release = t + T_HOLD;
+      v_integ   = vrst + Q_SWITCH / c_integ;
+      if (NOISE != 0)
+        v_integ += gauss() * $sqrt(K_BOLTZMANN * TEMP_K / c_integ);
+      v_trip = threshold();
+      if (!clr && count != 5'd31) count = count + 5'd1;
+    end
+
+    if (!armed && !pulse && !init && v_integ <= v_trip) begin
+      armed  = 1'b1;
+      t_fire = t + T_DELAY;
+    end
+
+    if (clr) count = 5'd0;
+  endtask
+
+  function automatic real next_event_s();
+    real t, dt;
+    t  = NEVER;
+    if (pulse) t = t_release;
+    if (armed && !blank && t_fire < t) t = t_fire;
+    dt = time_to_trip();
+    if (dt < NEVER && now_s() + dt < t) t = now_s() + dt;
+    return t;
+  endfunction
+
+  task automatic sample_inputs();
+    pd_was   = pd;
+    iref_was = iref;
+    gap_was  = gap;
+    cal_was  = cal;
+    init_was = init;
+  endtask
+
+  // --------------------------------------------------------------------------
+  // Event loop: wake at the next internal event or at any input change
+  // --------------------------------------------------------------------------
+  initial begin
+    seed      = SEED;
+    code      = 5'd0;
+    c_integ   = C_BASE;
+    q_pd      = 0.0;
+    q_pc      = 0.0;
+    for (int k = 0; k < 5; k++) v_plate[k] = 0.0;
+    t_last    = 0.0;
+    t_fire    = NEVER;
+    t_release = NEVER;
+    armed     = 1'b0;
+    pulse     = 1'b0;
+    v_trip    = 0.0;
+
+    // the counter powers up full
+    count     = 5'd31;
+
+    #0;
+    sample_inputs();
+    v_integ = vrst;
+    v_trip  = threshold();
+    if (!$isunknown(trim)) retrim(trim);
+    forever begin
+      real t_next, wait_ns;
+      settle_events();
+      t_next  = next_event_s();
+      wait_ns = (t_next - now_s()) * 1.0e9;
+      if (wait_ns < 0.001) wait_ns = 0.001;
+      if (wait_ns > 1.0e6) wait_ns = 1.0e6;
+      fork
+        #(wait_ns);
+        @(gap, blank, clr, cal, init, trim, pd, iref, vrst, vth);
+      join_any
+      disable fork;
+      advance(now_s());
+      sample_inputs();
+      if (trim !== code && !$isunknown(trim)) retrim(trim);
+    end
+  end
+
+endmodule
