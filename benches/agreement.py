@@ -17,30 +17,30 @@ WINDOW_S      = (19.5e-6, 99.5e-6)   # eight sub-integrations after two settle
 RESET_LEVEL_V = 0.9
 
 
-def transistor_period(folder, header, netlist, current_na):
-    deck = (ROOT / "benches" / "agreement_core.sp").read_text()
-    deck = deck.replace(".param iph = 20n", f".param iph = {current_na}n")
-    if f".param iph = {current_na}n" not in deck:
+# The two core runs are the long part of this bench, so they run side by
+# side, one thread each, while the block runs go on.
+def start_core(folder, header, netlist, current_na):
+    lines = (ROOT / "benches" / "agreement_core.sp").read_text().splitlines()
+    if ".param iph  = 20n" not in lines:
         fail("agreement_core.sp has no '.param iph = 20n' line to set")
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "agreement_core.sp").write_text(deck)
-    spice_run(folder, header, netlist)
-    times, values = read_waveform(folder / "resets.txt")
-    return mean_period(falling_edges(times, values, RESET_LEVEL_V), *WINDOW_S)
-
-
-def spice_run(folder, header, netlist):
-    lines = (folder / "agreement_core.sp").read_text().splitlines()
+    lines = [f".param iph  = {current_na}n" if line == ".param iph  = 20n" else line
+             for line in lines]
     body = [line.replace("../spice/", f"{ROOT}/spice/") for line in lines[1:]]
+    folder.mkdir(parents=True, exist_ok=True)
     (folder / "run.sp").write_text("\n".join([lines[0], f".include {header}",
                                               f".include {netlist}"] + body) + "\n")
     (folder / ".spiceinit").write_text("set num_threads=1\n")
     env = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
-    run = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=env,
-                         capture_output=True, text=True)
-    (folder / "ngspice.log").write_text(run.stdout + run.stderr)
-    if run.returncode != 0:
-        fail(f"ngspice exit {run.returncode}, see {folder}/ngspice.log")
+    log = open(folder / "ngspice.log", "w")
+    return subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, env=env,
+                            stdout=log, stderr=subprocess.STDOUT)
+
+
+def core_period(folder, process):
+    if process.wait() != 0:
+        fail(f"ngspice exit {process.returncode}, see {folder}/ngspice.log")
+    times, values = read_waveform(folder / "resets.txt")
+    return mean_period(falling_edges(times, values, RESET_LEVEL_V), *WINDOW_S)
 
 
 def model_period(folder, params, current_na):
@@ -71,23 +71,31 @@ def main():
     temp_c = float(os.environ["SIGNOFF_TEMP"])
     seed = int(os.environ.get("SIGNOFF_SEED") or 1)
 
-    # the model's parameters come from the same block runs as the model bench
-    blocks = spice("model_blocks.sp", folder / "blocks", header, netlist)
-    need(blocks, ["cap_code0_ff", "cap_code1_ff", "cap_code2_ff", "cap_code4_ff",
-                  "cap_code8_ff", "cap_code16_ff", "vt_di_mv", "mirror_ratio",
-                  "comp_noise_uv"], "model_blocks.sp")
-    count = spice("model_count.sp", folder / "count", header, netlist)
-    need(count, ["charge_50n_fc", "charge_200n_fc", "crossing_ns", "hold_ns"], "model_count.sp")
-    params = parameters(blocks, count, temp_c, seed)
+    cores = {current: start_core(folder / f"core_{current}n", header, netlist, current)
+             for current in CURRENTS_NA}
+    try:
+        # the model's parameters come from the same block runs as the model bench
+        blocks = spice("model_blocks.sp", folder / "blocks", header, netlist)
+        need(blocks, ["cap_code0_ff", "cap_code1_ff", "cap_code2_ff", "cap_code4_ff",
+                      "cap_code8_ff", "cap_code16_ff", "vt_di_mv", "vt_di1_mv", "vt_di2_mv",
+                      "vt_di3_mv", "mirror_ratio",
+                      "comp_noise_uv"], "model_blocks.sp")
+        count = spice("model_count.sp", folder / "count", header, netlist)
+        need(count, ["charge_50n_fc", "charge_200n_fc", "crossing_ns", "hold_ns"], "model_count.sp")
+        params = parameters(blocks, count, temp_c, seed)
 
-    errors = []
-    for current in CURRENTS_NA:
-        measured = transistor_period(folder / f"core_{current}n", header, netlist, current)
-        modelled = model_period(folder / f"model_{current}n", params, current)
-        error = (modelled / measured - 1) * 100
-        errors.append(error)
-        print(f"period_{current}n_us = {measured * 1e6:.5f}")
-        print(f"model_period_{current}n_us = {modelled * 1e6:.5f}")
+        errors = []
+        for current in CURRENTS_NA:
+            measured = core_period(folder / f"core_{current}n", cores[current])
+            modelled = model_period(folder / f"model_{current}n", params, current)
+            error = (modelled / measured - 1) * 100
+            errors.append(error)
+            print(f"period_{current}n_us = {measured * 1e6:.5f}")
+            print(f"model_period_{current}n_us = {modelled * 1e6:.5f}")
+    finally:
+        for process in cores.values():
+            if process.poll() is None:
+                process.kill()
     print(f"period_error_pct = {max(errors, key=abs):.4f}")
 
 

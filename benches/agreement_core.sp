@@ -9,7 +9,8 @@ balpfm agreement: core converting with gaps at one current
 
 .include ../spice/balpfm_core.sp
 
-.param iph = 20n
+.param iph  = 20n
+.param vpd0 = 0.3
 
 Vdd      vdd      0        {vdd}
 Vrst     vrst_s   0        1.05
@@ -23,7 +24,15 @@ Rref     iref     0        1G
 
 Ipd      pd       0        {iph}
 Cpd      pd       0        2p
-.ic v(pd)=0.3
+.ic v(pd)={vpd0}
+
+* The photodiode starts where the injection NMOS carries iph, as the
+* model's does; a copy of the injection path gives that level
+Vlow2    low2     0        0
+Vinteg2  integ2   0        0.90
+xdi2     pd2 pc2 integ2 vbdi low2 low2 vdd 0                        balpfm_di
+Ipd2     pd2      0        {iph}
+Vpc2     pc2      0        0.35
 
 * ----------------------------------------------------------------------------
 * Sequencer: 9 us integration, 1 us gap; the counter is not needed here
@@ -50,6 +59,10 @@ Ccnt     cnt      0        5f
 
 .control
 set num_threads=1
+op
+let vstart = v(pd2)
+alterparam vpd0 = $&vstart
+reset
 save v(xcore.rst_b)
 tran 5n 100u
 wrdata resets.txt v(xcore.rst_b)

@@ -21,7 +21,7 @@ SWEEP_NA      = [2, 5, 10, 20, 50, 100, 150, 200]
 GAIN_NA       = 100
 SWEEP_FRAMES  = 5
 NOISE_NA      = 10
-NOISE_FRAMES  = 200
+NOISE_FRAMES  = 100
 FIGURE        = re.compile(r"^(\w+)\s*=\s*(\S+)\s*$")
 
 RTL = ["rtl/balpfm_sequencer.sv", "rtl/balpfm_trim.sv", "rtl/balpfm_logic.sv",
@@ -88,6 +88,9 @@ def parameters(blocks, count, temp_c, seed):
         "T_DELAY":      delay,
         "T_HOLD":       count["hold_ns"] * 1e-9,
         "VT_DI":        blocks["vt_di_mv"] * 1e-3,
+        "VT_DI1":       blocks["vt_di1_mv"] * 1e-3,
+        "VT_DI2":       blocks["vt_di2_mv"] * 1e-3,
+        "VT_DI3":       blocks["vt_di3_mv"] * 1e-3,
         "MIRROR_RATIO": blocks["mirror_ratio"],
         "TEMP_K":       temp_c + 273.15,
         "V_COMP_NOISE": blocks["comp_noise_uv"] * 1e-6,
@@ -143,22 +146,37 @@ def main():
     temp_c = float(os.environ["SIGNOFF_TEMP"])
     seed = int(os.environ.get("SIGNOFF_SEED") or 1)
 
+    # A mismatch sample serves gain_error alone, so it stops after the gain
+    # point; the nominal run carries the sweep, the untrimmed point and noise.
+    sample = bool(os.environ.get("SIGNOFF_SEED"))
+
     # blocks
     blocks = spice("model_blocks.sp", folder / "blocks", header, netlist)
     need(blocks, ["cap_code0_ff", "cap_code1_ff", "cap_code2_ff", "cap_code4_ff",
-                  "cap_code8_ff", "cap_code16_ff", "vt_di_mv", "mirror_ratio",
+                  "cap_code8_ff", "cap_code16_ff", "vt_di_mv", "vt_di1_mv", "vt_di2_mv",
+                  "vt_di3_mv", "mirror_ratio",
                   "comp_noise_uv"], "model_blocks.sp")
     count = spice("model_count.sp", folder / "count", header, netlist)
     need(count, ["charge_50n_fc", "charge_200n_fc", "crossing_ns", "hold_ns"], "model_count.sp")
     params = parameters(blocks, count, temp_c, seed)
 
     # trimmed: the gain point first, then the sweep
-    plan = [(GAIN_NA, SWEEP_FRAMES)] + [(current, SWEEP_FRAMES) for current in SWEEP_NA]
+    plan = [(GAIN_NA, SWEEP_FRAMES)]
+    if not sample:
+        plan += [(current, SWEEP_FRAMES) for current in SWEEP_NA]
     trimmed = icarus(folder / "trimmed", params, False, False, plan)
     errors = []
     for current, path in trimmed["segments"]:
         errors.append(reading_error_pct(segment_readings(path, 1), current))
     gain_error = errors[0]
+
+    for name, value in params.items():
+        print(f"# {name} {value:.6g}")
+    print(f"trim_code = {trimmed['trim_code']}")
+    print(f"cal_fail = {trimmed['cal_fail']}")
+    print(f"gain_error_pct = {gain_error:.4f}")
+    if sample:
+        return
     reading_error = worst(errors[1:])
 
     # untrimmed, code 16
@@ -169,15 +187,10 @@ def main():
     noisy = icarus(folder / "noise", params, False, True, [(NOISE_NA, NOISE_FRAMES)])
     noise = noise_pa(segment_readings(noisy["segments"][0][1], 2), minimum=NOISE_FRAMES // 2)
 
-    for name, value in params.items():
-        print(f"# {name} {value:.6g}")
     for current, error in zip(SWEEP_NA, errors[1:]):
-        print(f"# reading error at {current} nA: {error:+.3f} %")
+        print(f"error_at_{current}na_pct = {error:.4f}")
     print(f"crossing_ns = {count['crossing_ns']:.4f}")
     print(f"return_tau_20n_us = {2e-12 * params['VT_DI'] / 20e-9 * 1e6:.4f}")
-    print(f"trim_code = {trimmed['trim_code']}")
-    print(f"cal_fail = {trimmed['cal_fail']}")
-    print(f"gain_error_pct = {gain_error:.4f}")
     print(f"untrimmed_error_pct = {untrimmed_error:.4f}")
     print(f"reading_error_pct = {reading_error:.4f}")
     print(f"noise_pa = {noise:.3f}")

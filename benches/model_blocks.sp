@@ -82,23 +82,28 @@ let cap_code4_ff  = $cap_4
 let cap_code8_ff  = $cap_8
 let cap_code16_ff = $cap_16
 
-* weak-inversion slope of the injection NMOS between 20 nA and 200 nA
+* slopes of the injection NMOS's source level against log current, from
+* weak inversion at 20 nA up to the burst after a gap at 200 nA
 alterparam code=0
-alterparam idi=20n
-reset
-op
-let vpd_low = v(pd2)
-set vpd_20 = $&vpd_low
-alterparam idi=200n
-reset
-op
-let vpd_high = v(pd2)
-let vt_di_mv = ($vpd_20 - vpd_high)/ln(10)*1e3
+foreach i 20n 200n 1u 3u 10u
+  alterparam idi=$i
+  reset
+  op
+  let vpd = v(pd2)
+  set vpd_$i = $&vpd
+end
+let vt_di_mv  = ($vpd_20n - $vpd_200n)/ln(10)*1e3
+let vt_di1_mv = ($vpd_200n - $vpd_1u)/ln(5)*1e3
+let vt_di2_mv = ($vpd_1u - $vpd_3u)/ln(3)*1e3
+let vt_di3_mv = ($vpd_3u - $vpd_10u)/ln(10/3)*1e3
 
 * mirror ratio at this run's mismatch draw
 let mirror_ratio = -i(vpcm)/1u
 set ratio = $&mirror_ratio
-set vt = $&vt_di_mv
+set vt  = $&vt_di_mv
+set vt1 = $&vt_di1_mv
+set vt2 = $&vt_di2_mv
+set vt3 = $&vt_di3_mv
 
 * comparator noise, integrated from 1 kHz to 1 GHz and referred to inn
 destroy all
@@ -107,6 +112,9 @@ setplot noise2
 let comp_noise_uv = inoise_total*1e6
 let mirror_ratio  = $ratio
 let vt_di_mv      = $vt
+let vt_di1_mv     = $vt1
+let vt_di2_mv     = $vt2
+let vt_di3_mv     = $vt3
 let cap_code0_ff  = $cap_0
 let cap_code1_ff  = $cap_1
 let cap_code2_ff  = $cap_2
@@ -114,7 +122,7 @@ let cap_code4_ff  = $cap_4
 let cap_code8_ff  = $cap_8
 let cap_code16_ff = $cap_16
 print cap_code0_ff cap_code1_ff cap_code2_ff cap_code4_ff cap_code8_ff cap_code16_ff
-print vt_di_mv mirror_ratio comp_noise_uv
+print vt_di_mv vt_di1_mv vt_di2_mv vt_di3_mv mirror_ratio comp_noise_uv
 .endc
 
 .end

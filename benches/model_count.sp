@@ -9,7 +9,8 @@ balpfm model count: charge a count at code 16 at two currents
 
 .include ../spice/balpfm_core.sp
 
-.param iph = 50n
+.param iph  = 50n
+.param vpd0 = 0.3
 
 Vdd      vdd      0        {vdd}
 Vrst     vrst_s   0        1.05
@@ -23,7 +24,16 @@ Rref     iref     0        1G
 
 Ipd      pd       0        {iph}
 Cpd      pd       0        2p
-.ic v(pd)=0.3
+.ic v(pd)={vpd0}
+
+* The photodiode must start where the injection NMOS carries iph, or the
+* charge it settles by returns in the measured periods. A copy of the
+* injection path into a held integ gives that level from an operating point.
+Vlow2    low2     0        0
+Vinteg2  integ2   0        0.90
+xdi2     pd2 pc2 integ2 vbdi low2 low2 vdd 0                        balpfm_di
+Ipd2     pd2      0        {iph}
+Vpc2     pc2      0        0.35
 
 Vgap     gap      0        0
 Vblank   blank    0        0
@@ -45,20 +55,28 @@ Ccnt     cnt      0        5f
 .control
 set num_threads=1
 
-* 50 nA: periods 3 to 6
+* 50 nA: periods 2 to 5
 alterparam iph=50n
 reset
-tran 5n 17u
+op
+let vstart = v(pd2)
+alterparam vpd0 = $&vstart
+reset
+tran 5n 16u
 unlet tfirst tlast
-meas tran tfirst when v(xcore.rst_b)=0.9 fall=3
-meas tran tlast  when v(xcore.rst_b)=0.9 fall=6
+meas tran tfirst when v(xcore.rst_b)=0.9 fall=2
+meas tran tlast  when v(xcore.rst_b)=0.9 fall=5
 let q = 50e-9*(tlast - tfirst)/3*1e15
 set q50 = $&q
 
 * 200 nA: periods 4 to 10, crossing delay and hold pulse of the fifth
 alterparam iph=200n
 reset
-tran 5n 8u
+op
+let vstart = v(pd2)
+alterparam vpd0 = $&vstart
+reset
+tran 5n 9u
 unlet tfirst tlast tdelay thold
 meas tran tfirst when v(xcore.rst_b)=0.9 fall=4
 meas tran tlast  when v(xcore.rst_b)=0.9 fall=10

@@ -22,7 +22,10 @@ module balpfm_model #(
   // direct injection and park nodes
   parameter real C_PD         = 2.0e-12,     // F, photodiode
   parameter real C_PC         = 2.0e-12,     // F, calibration park node
-  parameter real VT_DI        = 36.0e-3,     // V, n kT/q of the injection NMOS
+  parameter real VT_DI        = 31.0e-3,     // V, slope from 20 nA to 200 nA
+  parameter real VT_DI1       = 37.0e-3,     // V, 200 nA to 1 uA
+  parameter real VT_DI2       = 45.0e-3,     // V, 1 uA to 3 uA
+  parameter real VT_DI3       = 55.0e-3,     // V, above 3 uA
 
   // calibration mirror
   parameter real MIRROR_RATIO = 0.1,
@@ -108,17 +111,97 @@ module balpfm_model #(
     return gap_was || init_was || pulse;
   endfunction
 
-  // The parked charge returns through the injection NMOS in weak inversion,
-  // i = I exp(q / (C VT)), so dq/dt = I (1 - exp(q / (C VT))), which solves
-  // to exp(-q(t) / (C VT)) = 1 - (1 - exp(-q0 / (C VT))) exp(-t / tau),
-  // tau = C VT / I.
+  // --------------------------------------------------------------------------
+  // Injection NMOS: source voltage against current, exponential in pieces
+  // --------------------------------------------------------------------------
+  // Each piece k carries i = J_k exp((u - U_k) / VT_k), with u the source
+  // level below the gate counted from the 20 nA point. One slope alone would
+  // fit weak inversion and overstate the burst after a gap about twofold.
+  localparam real J_0 = 20.0e-9;
+  localparam real J_1 = 200.0e-9;
+  localparam real J_2 = 1.0e-6;
+  localparam real J_3 = 3.0e-6;
+
+  function automatic real piece_vt(input integer k);
+    case (k)
+      0: return VT_DI;
+      1: return VT_DI1;
+      2: return VT_DI2;
+      default: return VT_DI3;
+    endcase
+  endfunction
+
+  function automatic real piece_j(input integer k);
+    case (k)
+      0: return J_0;
+      1: return J_1;
+      2: return J_2;
+      default: return J_3;
+    endcase
+  endfunction
+
+  real edge_u [0:3];
+
+  task automatic find_edges();
+    edge_u[0] = 0.0;
+    for (int n = 1; n < 4; n++)
+      edge_u[n] = edge_u[n - 1] + piece_vt(n - 1) * $ln(piece_j(n) / piece_j(n - 1));
+  endtask
+
+  function automatic real piece_u(input integer k);
+    return edge_u[k];
+  endfunction
+
+  function automatic integer piece_of(input real u);
+    for (int k = 3; k > 0; k--)
+      if (u >= piece_u(k)) return k;
+    return 0;
+  endfunction
+
+  // source level that carries current i
+  function automatic real level_of(input real i);
+    integer k;
+    k = 0;
+    for (int n = 1; n < 4; n++)
+      if (i >= piece_j(n)) k = n;
+    return piece_u(k) + piece_vt(k) * $ln(i / piece_j(k));
+  endfunction
+
+  // --------------------------------------------------------------------------
+  // Return of parked charge q through the injection NMOS under a source
+  // current I: C du/dt = I - i(u), u = level_of(I) + q / C. Inside a piece,
+  // y = exp(-(u - U_k) / VT_k) relaxes as y - J_k / I = (y0 - J_k / I)
+  // exp(-t / tau), tau = C VT_k / I, so the return is exponential in each
+  // piece and is carried from piece to piece in closed form.
+  // --------------------------------------------------------------------------
   function automatic real parked_after(input real q0, input real i_src,
                                        input real c_node, input real t);
-    real tau, y0;
+    real u, u_rest, left, tau, a, y0, y, t_edge;
+    integer k;
     if (i_src <= 0.0 || q0 <= 0.0) return q0 > 0.0 ? q0 : 0.0;
-    tau = c_node * VT_DI / i_src;
-    y0  = $exp(-q0 / (c_node * VT_DI));
-    return -c_node * VT_DI * $ln(1.0 - (1.0 - y0) * $exp(-t / tau));
+    u_rest = level_of(i_src);
+    u      = u_rest + q0 / c_node;
+    left   = t;
+    k      = piece_of(u);
+    forever begin
+      tau = c_node * piece_vt(k) / i_src;
+      a   = piece_j(k) / i_src;
+      y0  = $exp(-(u - piece_u(k)) / piece_vt(k));
+      if (k > 0 && a > 1.0) begin
+        // rest lies below this piece: time to its lower edge, where y = 1
+        t_edge = tau * $ln((y0 - a) / (1.0 - a));
+        if (t_edge < left) begin
+          left -= t_edge;
+          u     = piece_u(k);
+          k     = k - 1;
+          continue;
+        end
+      end
+      y = a + (y0 - a) * $exp(-left / tau);
+      u = piece_u(k) - piece_vt(k) * $ln(y);
+      break;
+    end
+    return u > u_rest ? (u - u_rest) * c_node : 0.0;
   endfunction
 
   // charge into integ over t while the path is open
@@ -136,21 +219,39 @@ module balpfm_model #(
   endfunction
 
   // --------------------------------------------------------------------------
-  // Time to the threshold from the present state, by bisection on the
-  // delivered charge, which grows monotonically with time
+  // Time to the threshold from the present state. The delivered charge grows
+  // monotonically with time, so the root is bracketed from the start and
+  // found by false position with the Illinois step, to 1 ps.
   // --------------------------------------------------------------------------
   function automatic real time_to_trip();
-    real i_src, need, lo, hi, mid;
+    real i_src, need, q0, c_node, lo, hi, f_lo, f_hi, t, f;
+    integer side;
     i_src = source_current();
     need  = c_integ * (v_integ - v_trip);
     if (held() || armed || i_src <= 0.0) return NEVER;
     if (need <= 0.0) return 0.0;
-    hi = need / i_src;
-    lo = 0.0;
-    for (int n = 0; n < 60; n++) begin
-      mid = 0.5 * (lo + hi);
-      if (delivered(park_q(), i_src, park_c(), mid) < need) lo = mid;
-      else hi = mid;
+    q0     = park_q();
+    c_node = park_c();
+    lo     = 0.0;
+    f_lo   = -need;
+    hi     = need / i_src;
+    f_hi   = delivered(q0, i_src, c_node, hi) - need;
+    if (f_hi <= 0.0) return hi;
+    side   = 0;
+    for (int n = 0; n < 100 && hi - lo > 1.0e-12; n++) begin
+      t = (lo * f_hi - hi * f_lo) / (f_hi - f_lo);
+      f = delivered(q0, i_src, c_node, t) - need;
+      if (f < 0.0) begin
+        lo = t;
+        f_lo = f;
+        if (side == -1) f_hi = 0.5 * f_hi;
+        side = -1;
+      end else begin
+        hi = t;
+        f_hi = f;
+        if (side == 1) f_lo = 0.5 * f_lo;
+        side = 1;
+      end
     end
     return hi;
   endfunction
@@ -275,6 +376,7 @@ module balpfm_model #(
   // Event loop: wake at the next internal event or at any input change
   // --------------------------------------------------------------------------
   initial begin
+    find_edges();
     seed      = SEED;
     code      = 5'd0;
     c_integ   = C_BASE;
