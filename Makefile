@@ -114,6 +114,7 @@ noise: netlists
 # ----------------------------------------------------------------------------
 plots: layout
 	$(PYTHON_EXE) doc/plot_layout.py $(BUILD)/mag/balpfm_core.gds doc/balpfm_core.png
+	python3 doc/plot_datasheet.py runs doc
 
 # ----------------------------------------------------------------------------
 # Wiring that the core adds between its leaves, for the loads in
@@ -154,6 +155,12 @@ record:
 	    [ -z "$${last[$$key]:-}" ] || [ $$end -gt $${last[$$key]} ] && last[$$key]=$$end; \
 	  done; \
 	  for key in "$${!first[@]}"; do echo "$$key $$(( ($${last[$$key]} - $${first[$$key]} + 30) / 60 ))"; done | sort; } > runs/ci_times.txt
+	for corner in tt ss_cold ff_hot; do \
+	  log=$(BUILD)/signoff/balpfm/spec/model/$$corner/command.log; \
+	  test -s $$log || { echo "missing $$log"; exit 1; }; \
+	  { echo "# copied by make record from $$log after make test (model, nominal run at $$corner)"; \
+	    cat $$log; } > runs/model_$$corner.txt; \
+	done
 	@cat runs/signoff_table.md runs/ci_times.txt
 
 clean:

@@ -138,3 +138,37 @@ runs named are schematic runs of the channel or of one block.
     the counter had read 73 and ``counts_read`` failed, while the
     conversion error (+8.8 %) showed no count lost. The bench now counts
     the rising edges of the reset one by one.
+
+17. Model calibrated with bit 4 missing
+    The first model runs under the trim logic landed on code 29 and read
+    100 nA within 0.001 %. The logic drives ``trim`` unknown until its
+    reset, and the model compared the new code with the old one with
+    ``!=``, which is never true against an unknown value, so the model
+    kept code 0's capacitance while the logic believed it had code 16.
+    The model now starts from code 0, applies a code only once it is
+    known, and compares codes with ``!==``. The search then lands on
+    code 13 at tt, which the transistor count charges predict.
+
+18. Burst after a gap overstated by the model
+    The first model returned parked charge through one exponential with
+    the weak-inversion slope of the injection NMOS (30.8 mV at tt). An
+    operating-point sweep of ``balpfm_di`` showed that this law gives
+    6.7 uA where the transistor carries 4 uA, so the burst after a gap at
+    200 nA, and the charge lost to it, came out about twice too large.
+    The injection NMOS is now an exponential in four pieces, 20 nA to
+    200 nA, 200 nA to 1 uA, 1 uA to 3 uA and above, with each slope from
+    the same sweep at the run's corner (34, 38 and 44 mV at tt above
+    200 nA). Inside a piece the return keeps its closed form, so the
+    model still runs event by event.
+
+19. Agreement missed at ff_hot
+    The agreement bench at ff_hot gave -2.13 % at 20 nA (model period
+    5.344 us against 5.460 us). The count charge behind the model came
+    from periods 3 to 6 of a run whose photodiode started at 0.30 V,
+    91 mV below its level at 20 nA to 50 nA at ff_hot, and the 180 fC
+    that the injection NMOS returned while it settled fell inside the
+    measured periods. The crossing delay fitted between 50 nA and 200 nA
+    came out 18.7 ns against the 8.1 ns seen directly. The count charge
+    and agreement decks now start the photodiode at the level that a copy
+    of the injection path gives at the same current, which moved the
+    fitted delay to 11.4 ns and the agreement at ff_hot to -0.67 %.
