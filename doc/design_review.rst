@@ -64,14 +64,18 @@ The first table lists the ten findings against the plan.
      - ``vth`` 0.75 V, ``vrst`` 1.05 V, ``vbdi`` 0.80 V, and LVT devices in
        the comparator and in the PMOS switches on ``integ``.
      - ``trip`` at every corner prints ``comparator_ua`` beside
-       ``delay_ns`` (row ``trip_delay``): 15.44 ns ns with 2.77 uA uA at
-       ss_cold; the drawn core alone gives 15.47 ns ns there.
+       ``delay_ns`` (row ``trip_delay``): 15.44 ns with 2.77 uA at
+       ss_cold; the drawn core alone gives 15.47 ns there.
    * - 4
      - A search that keeps a bit when the count exceeds the target
        truncates, and the gain budget comes to 2.7 %.
      - serious
      - Keep a bit above the target less half an LSB step (530 of 533.3).
-     - Not yet covered: the trim search RTL and its bench are not built.
+     - ``logic`` (row ``logic_bench``): the search around the model for
+       ideal codes at c + 0.1, c + 0.5 and c + 0.9 LSB, at three LSB sizes,
+       lands on the nearest code, and the normal frames read within half
+       an LSB and one count. The planted fault ``trim_truncate`` (keep a
+       bit on 533 or more) fails it.
    * - 5
      - A comparator that decides late on a frozen ``integ`` fires during
        the read and the asynchronous clear, and a count is lost or
@@ -92,14 +96,16 @@ The first table lists the ten findings against the plan.
      - serious (verification)
      - ``integ`` starts at 0.80, 0.90 and 1.00 V with the photodiode node
        settled, and gmin is 1e-15 S.
-     - ``dark`` at ff_hot, three starts (row ``dark``): 1.38 pA pA.
+     - ``dark`` at ff_hot, three starts (row ``dark``): 1.38 pA.
    * - 7
      - Parked charge returns as a burst, and slowly at low current, so a
        model that returns it at once is off by up to 1.4 % on the trip
        period.
      - serious for the agreement row
-     - The model follows the exponential of the direct-injection NMOS.
-     - Not yet covered: the model is not built.
+     - The model returns parked charge through the direct-injection
+       NMOS, an exponential in four pieces fitted at each corner.
+     - ``agreement`` (row ``agreement``) at 20 nA and 150 nA: -0.31 % at
+       tt, +0.24 % at ss_cold and -0.67 % at ff_hot.
    * - 8
      - The hold switch's closing charge does not cancel its opening
        charge, and appears only in normal mode.
@@ -115,7 +121,9 @@ The first table lists the ten findings against the plan.
        frame and reads about 46 nA with 2 nA applied.
      - minor
      - A valid flag, low until two whole normal frames have passed.
-     - Not yet covered: the decimator and the sequencer are not built.
+     - ``tests/test_measure.py``: calibration frames followed by constant
+       frames flag the first readings invalid; ``logic`` checks that the
+       logic's ``valid`` stays low for two whole normal frames.
    * - 10
      - The CI time estimate was about half the recount.
      - minor
@@ -148,12 +156,14 @@ shortest run that showed it.
        ff_hot on the extracted channel, and its allowances come from the
        measured mismatch: 3 sigma of the comparator's offset on the 0.3 V
        step and 3 sigma of the mirror's ratio, 3.06 % in all.
-       ``cal_fail`` is to be raised from the count of a check frame at the
-       final code; that part of the logic is not built yet.
+       ``cal_fail`` is raised from the count of a check frame at the final
+       code, outside 528 to 539 counts.
      - ``countcharge`` at ss_cold and ff_hot (row ``trim_range``): the
-       spare after the allowances is 4.6 % % at ss_cold and 4.2 % % at
+       spare after the allowances is 4.6 % at ss_cold and 4.2 % at
        ff_hot. Before the recentring the first channel left 1.1 % at
-       ss_cold after fixed allowances of 3 %.
+       ss_cold after fixed allowances of 3 %. ``logic`` checks that a good
+       part at either end keeps ``cal_fail`` low and that a part beyond
+       either end raises it.
 
 4. Findings of the later review
 ===============================
@@ -184,8 +194,11 @@ core, the model and the logic.
      - A model fault that only ``gain_error`` catches costs 24 model runs
        and pushes CI past 30 minutes.
      - serious
-     - The model-moving fault is to aim at ``reading_error``.
-     - Not yet covered: the model is not built.
+     - The model-moving fault aims at ``reading_error``.
+     - The fault ``calsrc_sink_width`` (the calibration sink's top
+       segment at twice its width, +16 % on the calibration current) is
+       caught by ``reading_error``; the time of the faults phase of one
+       whole ``make test`` is in ``runs/ci_times.txt``.
    * - 13
      - The kit's MIM generator clamps a plate below 2.0 um to 2.0 um, so
        trim bits 0 and 1 fail LVS or make the bank non-monotonic.
@@ -208,4 +221,4 @@ core, the model and the logic.
      - The core's bench makes ``vbp`` with a kit PMOS diode carrying
        100 nA from the bench, as the calibration source does.
      - ``trip`` of ``signoff/balpfm_core.toml`` at three corners:
-       11.50 ns, 15.47 ns and 8.11 ns ns.
+       11.50 ns, 15.47 ns and 8.11 ns.

@@ -1,0 +1,444 @@
+=================================================
+balpfm: photodiode power monitor, PFM converter
+=================================================
+
+1. Design
+=========
+
+balpfm converts the photocurrent of an optical-link receiver's photodiode,
+2 nA to 200 nA, into a 1.5625 kHz stream of readings on SKY130. The current
+is drawn through a direct-injection NMOS out of an integration node of about
+400 fF. Each time the node falls from the reset level ``vrst`` to the
+threshold ``vth`` (0.3 V lower), a comparator and a current-starved one-shot
+reset it, and a 5-bit counter counts the reset. One count is 120 fC.
+
+A frame of 640 us holds 64 sub-integrations of 9 us, each followed by a
+1 us gap. In the gap a hold switch parks the photocurrent on the
+photodiode's own 2 pF, and the logic reads and clears the count. The node
+is never reset between sub-integrations, so the residue of one carries into
+the next and the quantization error is shaped to first order
+(over-integration with residue retention, after S. Abbasi et al., "A Novel
+Approach to Noise Shaping in Digital Pixels for Infrared Imagers using
+Over-Integration", section II). A sinc2 decimator of length 64 turns the
+counts into one reading a frame.
+
+At power-up a successive-approximation search trims the integration
+capacitance in 5 bits against 100 nA taken from a 1 uA reference by a 1:10
+mirror. The calibration current enters through a replica of the injection
+path and its hold switch, so that gaps and resets treat it exactly as they
+treat the photocurrent.
+
+The channel (``balpfm``) holds the drawn core (injection path, capacitor
+bank, comparator, one-shot), the calibration source and the counter, all
+at transistor level. The sequencer and trim search are synthesisable
+SystemVerilog (``balpfm_logic``), the channel has a real-number model
+(``balpfm_model``), and the decimator is the Python package ``balpfm``.
+
+2. Ports
+========
+
+The channel's ports are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 14 66
+
+   * - Port
+     - Direction
+     - Function
+   * - ``pd``
+     - analog
+     - photodiode node, 2 pF to ground
+   * - ``vrst``, ``vth``, ``vbdi``
+     - reference
+     - reset level 1.05 V, threshold 0.75 V, injection gate 0.80 V
+   * - ``iref``
+     - reference
+     - 1 uA drawn out of the calibration mirror
+   * - ``gap``, ``blank``, ``clr``
+     - input
+     - gap, hold-off of a new reset, asynchronous clear of the counter
+   * - ``cal``, ``init``
+     - input
+     - calibration path selected, ``integ`` held at ``vrst``
+   * - ``trim0`` .. ``trim4``
+     - input
+     - trim code of the integration capacitance, more capacitance per bit
+   * - ``count0`` .. ``count4``
+     - output
+     - count of the last sub-integration, saturating at 31
+   * - ``vdd``, ``vss``
+     - supply
+     - 1.8 V (1.62 V to 1.98 V)
+
+The logic block ``balpfm_logic`` drives the channel and hands the counts to
+the decimator. Its ports are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 14 66
+
+   * - Port
+     - Direction
+     - Function
+   * - ``clk``, ``rst_n``
+     - input
+     - 10 MHz clock, asynchronous reset (calibration starts on release)
+   * - ``count[4:0]``
+     - input
+     - the channel's counter
+   * - ``gap``, ``blank``, ``clr``, ``cal``, ``init``, ``trim[4:0]``
+     - output
+     - the channel's controls
+   * - ``sample[4:0]``, ``sample_strobe``, ``frame_start``
+     - output
+     - count read in the last gap, its strobe, first sub-integration of a frame
+   * - ``valid``
+     - output
+     - low until two whole normal frames have passed after calibration
+   * - ``cal_done``, ``cal_fail``
+     - output
+     - calibration finished, check frame outside one LSB of the target
+   * - ``over_range``
+     - output
+     - a count read at 31 in the present frame
+
+3. Operating conditions
+=======================
+
+Every figure of this datasheet is taken under the conditions below. The
+references come from the bench through a source resistance and are not part
+of the power figure.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Quantity
+     - Value
+   * - Supply ``vdd``
+     - 1.8 V, 1.62 V to 1.98 V
+   * - Temperature
+     - 0 C to 70 C
+   * - ``vrst`` / ``vth`` / ``vbdi``
+     - 1.05 V through 2 kOhm / 0.75 V through 10 kOhm / 0.80 V through 10 kOhm
+   * - ``iref``
+     - 1 uA
+   * - Photodiode
+     - current source, 0 nA to 200 nA, with 2 pF
+   * - Logic clock
+     - 10 MHz, 100 cycles a sub-integration
+   * - Corners
+     - tt 1.8 V 27 C; ss_cold 1.62 V 0 C, resistors and capacitors high;
+       ff_hot 1.98 V 70 C, resistors and capacitors low
+
+4. Results
+==========
+
+The table gives each row of the specification at the three corners. The
+figures come from one whole ``make test`` (``signoff run`` on both
+configurations), whose table is kept in ``runs/signoff_table.md``. The
+source column says what was simulated: the extracted core alone, the
+channel with its four drawn leaves extracted and the calibration source
+and counter as schematics, or the real-number model with parameters from
+those same netlists at the same corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 12 12 12 20
+
+   * - Row
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - Source
+   * - Crossing to hold, 0.5 mV/ns
+     - <= 20 ns
+     - 11.50 ns
+     - 15.47 ns
+     - 8.11 ns
+     - extracted core
+   * - Conversion error at 100 nA, code 16
+     - +-5 % (tt), +-16 %
+     - -3.47 %
+     - -13.19 %
+     - +8.83 %
+     - channel
+   * - Power at 100 nA
+     - <= 20 uW (tt)
+     - 15.58 uW
+     - 6.54 uW
+     - 47.2 uW
+     - channel
+   * - Dark output
+     - <= 20 pA (ff_hot)
+     -
+     -
+     - 1.38 pA
+     - channel
+   * - Comparator start-up
+     - <= 10 us
+     - 0.82 us
+     - 0.77 us
+     - 0.75 us
+     - channel
+   * - Gain error at 100 nA after trim, 8 mismatch samples
+     - +-2 %
+     - -0.40 to +0.33 %
+     - -1.00 to +0.80 %
+     - -1.10 to +0.25 %
+     - model
+   * - Gain error before trim, code 16 (reported)
+     -
+     - -3.54 %
+     - -13.30 %
+     - +9.09 %
+     - model
+   * - Error of reading, 2 nA to 200 nA, worst
+     - +-5 % (+-3 % stretch)
+     - -2.00 %
+     - -2.50 %
+     - -1.75 %
+     - model
+   * - Noise at 10 nA, rms a frame
+     - <= 50 pA (30 pA stretch)
+     - 2.82 pA
+     - 4.00 pA
+     - 3.32 pA
+     - model
+   * - Model against transistors, mean trip period
+     - +-1.5 %
+     - -0.31 %
+     - +0.24 %
+     - -0.67 %
+     - model and channel
+
+The model's untrimmed error at tt (-3.54 %) and the transistor channel's
+conversion error at the same point (-3.47 %) are independent figures of the
+same quantity.
+
+The project adds rows of its own from the plan's review. They are listed
+below with the same sources.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 14 12 12 12 14
+
+   * - Row
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - Source
+   * - Reset pulses less counts read, eight sub-integrations
+     - 0
+     - 0
+     - 0
+     - 0
+     - channel
+   * - Photodiode path charge against 8.0 pC
+     - +-0.2 %
+     - +0.004 %
+     - -0.092 %
+     - -0.071 %
+     - channel
+   * - Trim range left after 3-sigma allowances
+     - >= 0
+     - 16.1 %
+     - 4.6 %
+     - 4.2 %
+     - channel
+   * - Comparator offset, sigma of 100 samples
+     - <= 2 mV
+     - 1.74 mV
+     -
+     -
+     - channel
+   * - Calibration mirror ratio, sigma of 100 samples
+     - <= 0.3 %
+     - 0.44 % (not met)
+     -
+     -
+     - channel
+   * - Calibration sink against iref / 10
+     - +-0.2 %
+     - +0.108 %
+     - +0.094 %
+     - +0.123 %
+     - channel
+   * - Calibration sink and ``vbp`` within 1 % after power-up
+     - <= 320 us
+     - 28.0 / 29.0 us
+     - 25.5 / 27.7 us
+     - 20.5 / 31.9 us
+     - channel
+
+The mirror ratio row is not met. Its three attempts are recorded in
+``doc/failures.rst``, entry 15. The model carries each sample's own mirror
+ratio, so the gain error above includes it.
+
+5. Transfer curve and error of reading
+======================================
+
+The figure shows the model's reading after trim against the photocurrent,
+and its error, at each corner. Each point is the mean of four valid sinc2
+readings taken after the current has been applied for one frame, with the
+noise sources off. The data are the nominal model runs of the same
+``make test``, copied into ``runs/model_tt.txt``, ``runs/model_ss_cold.txt``
+and ``runs/model_ff_hot.txt`` by ``make record``, and the plot is drawn by
+``make plots`` (``doc/plot_datasheet.py``).
+
+.. image:: transfer.png
+
+The error falls with current because the charge lost in the crossing delay
+(I x td) and in the burst of parked charge after each gap grows with the
+current, while the trim sets the gain at 100 nA. At 150 nA and 200 nA the
+counts lock to the gaps: the burst after a gap makes the loss depend on
+where the first crossing falls, which pulls the sub-integration counts into
+a short repeating pattern.
+
+The table gives the same errors.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 14 14 14 14
+
+   * - Corner
+     - 2 nA
+     - 10 nA
+     - 20 nA
+     - 50 nA
+     - 100 nA
+     - 150 nA
+     - 200 nA
+   * - tt
+     - +1.29 %
+     - +1.26 %
+     - +1.14 %
+     - +0.74 %
+     - 0.00 %
+     - -0.80 %
+     - -2.00 %
+   * - ss_cold
+     - +1.55 %
+     - +1.46 %
+     - +1.32 %
+     - +0.82 %
+     - 0.00 %
+     - -1.33 %
+     - -2.50 %
+   * - ff_hot
+     - +1.00 %
+     - +0.90 %
+     - +0.80 %
+     - +0.46 %
+     - -0.16 %
+     - -0.89 %
+     - -1.75 %
+
+6. Noise
+========
+
+The noise figure is the standard deviation of 98 valid sinc2 readings at
+10 nA from the model with every noise source on. The model adds the shot
+noise of the photocurrent, the kTC noise of each reset on the integration
+capacitance, and a threshold that moves from crossing to crossing by the
+comparator's input-referred noise. The last two are estimates: ngspice has
+no periodic noise analysis, so the comparator's figure is its ``.noise``
+output at the switching point, integrated from 1 kHz to 1 GHz and referred
+to its input (452 uV rms on the extracted comparator at tt), and the reset
+noise is kT/C. The quantization of the counts, shaped by the residue, is
+the main part of the 2.8 pA to 4.0 pA.
+
+7. Calibration
+==============
+
+Calibration starts when ``rst_n`` is released. ``init`` holds the
+integration node at ``vrst`` for one sub-integration while the counter is
+cleared, because the counter powers up full and would otherwise be read as
+31 in the first gap. ``cal`` then selects the replica path, which carries
+100 nA (``iref`` / 10) from the calibration source.
+
+One settling frame is discarded. Bits 4 down to 0 are then tried one at a
+time: the bit is set at the start of a gap, the count read in that gap is
+dropped because its sub-integration ran at the old code, and the next 64
+counts make the trial's frame count. The bit is kept when the frame count
+exceeds 530, the target of 533.3 less half the count step of one LSB, so the
+search rounds rather than truncates. A check frame at the final code
+follows, and ``cal_fail`` is raised when its count lies outside 528 to 539
+(one LSB step either side of the target), so a search that ran out of range
+is flagged and a part that needs code 0 or 31 is not. ``cal`` then falls at
+a gap start, ``cal_done`` rises, and ``valid`` follows two whole normal
+frames later. Each trial lasts 65 sub-integrations, and the whole
+calibration 7 x 650 us.
+
+The model, under the same logic, lands on the codes below. They follow the
+count charges of the transistor channel (about 124 fC at code 16 at tt,
+138 fC at ss_cold and 110 fC at ff_hot).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - Corner
+     - Final code (nominal)
+     - Final code (8 samples)
+     - ``cal_fail``
+   * - tt
+     - 13
+     - 13 to 14
+     - 0
+   * - ss_cold
+     - 5
+     - 4 to 6
+     - 0
+   * - ff_hot
+     - 24
+     - 24 to 25
+     - 0
+
+8. Timing of a gap
+==================
+
+The logic times each gap from the 10 MHz clock as below. Times are counted
+from the rise of ``gap``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 20 55
+
+   * - Event
+     - Time
+     - Purpose
+   * - ``gap`` rises
+     - 0 ns
+     - ``hold`` parks the photocurrent; a reset in flight completes
+   * - ``blank`` rises
+     - 200 ns
+     - a late comparator decision waits for the end of the gap
+   * - count read
+     - 500 ns
+     - ``sample`` and ``sample_strobe``
+   * - ``clr``
+     - 600 ns to 700 ns
+     - counter cleared
+   * - ``gap``, ``blank`` fall
+     - 1000 ns
+     - integration resumes; a held-off reset fires and counts in the next
+       sub-integration
+   * - trim code change
+     - 0 ns
+     - only at a gap start
+
+9. Layout and area
+==================
+
+The core is drawn in Magic, one script a leaf, and is clean in DRC (KLayout
+deck and Magic's full rules) and matched in LVS with netgen. Its outline is
+3,506 um2 against the plan's 2,500 um2, because the comparator's 16
+high-poly resistor bars and its enlarged input pairs take 980 um2. The
+figure is made by ``make plots``.
+
+.. image:: balpfm_core.png
+   :width: 400

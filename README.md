@@ -15,12 +15,13 @@ Infrared Imagers using Over-Integration", section II). A 5-bit trim of the
 integration capacitance is set at power-up against 100 nA taken from a 1 uA
 reference through a calibration replica of the input path.
 
-This release holds the whole channel on transistors with its core drawn.
-The direct-injection path, the capacitor bank, the comparator and the
-one-shot are laid out in Magic, checked and extracted, and every bench
-simulates their extracted netlists; the calibration source and the counter
-are schematics. The real-number model, the trim and sequencing logic and the
-decimator are not built yet; they stand in `signoff/pending`.
+This release holds the whole channel on transistors with its core drawn,
+the logic that sequences and trims it, its real-number model and the
+decimator. The direct-injection path, the capacitor bank, the comparator and
+the one-shot are laid out in Magic, checked and extracted, and every
+transistor bench simulates their extracted netlists; the calibration source
+and the counter are schematics. The measured results over corners are in
+the datasheet, `doc/datasheet.rst`.
 
 ## 1. Block diagram
 
@@ -107,40 +108,41 @@ from that extraction by `make wireloads`, is the set of loads in
 `spice/balpfm_core.sp` and in the `trip` bench (integ 3.5 fF, hold 4.6 fF,
 rst_b 5.6 fF, trip 2.5 fF).
 
-## 4. Results
+## 4. Model, logic and decimator
 
-The table gives the figure of each locked transistor row and of the
-project's own rows at each corner of the row. Figures come from `signoff
-sim` runs of each bench at its corners, with the four drawn leaves
-extracted and the calibration source and counter as schematics; the
-`trip_delay` of the core comes from the core's extraction alone. The
-whole `make test` keeps its table in `runs/signoff_table.md`, where
-`signoff` marks a row "met on the schematic" because the calibration source
-and counter in its bench are schematics; one whole `.ci/run` on a clean
-clone gave the same figures and took 12 to 13 minutes on 8 cores, with the time
-of each bench in `runs/ci_times.txt`.
+`model/balpfm_model.sv` is a real-number SystemVerilog model of the channel
+with the ports of `balpfm` and the photocurrent as a real input. It runs
+event by event: `integ` falls at I/C(code) until the threshold, the charge
+of the crossing delay is lost to the reset, the hold parks the input on its
+2 pF node during each reset and gap, and the parked charge returns through
+the injection NMOS, whose source level against current is an exponential in
+four pieces. The counter saturates at 31. Shot noise, the kT/C of each reset
+and the comparator's `.noise` figure as a threshold that moves from one
+crossing to the next can be switched on; the last two are estimates.
 
-| Row | Limit | tt | ss_cold | ff_hot | Bench |
-|---|---|---|---|---|---|
-| `trip_delay` (core): crossing to hold switch gate at vdd/2, 0.5 mV/ns | at most 20 ns | 11.50 ns | 15.47 ns | 8.11 ns | `core_trip.sp` |
-| `trip_delay`: the same in the channel's leaves | at most 20 ns | 11.47 ns | 15.44 ns | 8.09 ns | `trip` |
-| comparator current with `integ` 50 mV above `vth` (reported) | | 8.30 uA | 2.77 uA | 24.6 uA | `trip` |
-| `function_tt`: conversion error at 100 nA, code 16 | within 5 % at tt | -3.47 % | | | `function` |
-| `function`: conversion error at 100 nA, code 16 | within 16 % | -3.47 % | -13.19 % | +8.83 % | `function` |
-| `power`: supply power at 100 nA | at most 20 uW at tt | 15.58 uW | 6.54 uW | 47.2 uW | `function` |
-| `dark`: dark output, worst of starts at 0.80, 0.90, 1.00 V | at most 20 pA at ff_hot | | | 1.38 pA | `dark` |
-| `startup`: comparator bias after a 10 us supply ramp | at most 10 us | 0.82 us | 0.77 us | 0.75 us | `startup` |
-| `counts_read`: reset pulses less counts read | 0 | 0 | 0 | 0 | `function` |
-| `photo_charge`: charge removed by the photodiode path against 8.0 pC | within 0.2 % | +0.004 % | -0.092 % | -0.071 % | `function` |
-| `trim_range`: spare range at the nearer end after 3-sigma allowances | at least 0 | 16.1 % | 4.6 % | 4.2 % | `countcharge` |
-| charge a count at codes 0, 16, 31 (reported) | | 100.7, 124.2, 146.0 fC | 111.5, 138.1, 163.2 fC | 89.5, 110.0, 128.7 fC | `countcharge` |
-| `mirror_accuracy`: calibration sink against iref / 10 | within 0.2 % | +0.108 % | +0.094 % | +0.123 % | `mirror` |
-| `sink_startup`: calibration sink within 1 % after power-up | at most 320 us | 28.0 us | 25.5 us | 20.5 us | `biasstart` |
-| `vbp_startup`: one-shot bias within 1 % after power-up | at most 320 us | 29.0 us | 27.7 us | 31.9 us | `biasstart` |
+The `model` bench (`benches/model.py`) takes every parameter from block
+simulations of the same netlists at the run's corner and mismatch seed:
+the capacitance on `integ` at codes 0, 1, 2, 4, 8 and 16 (`.ac`), the count
+charge at 50 nA and 200 nA, from which the crossing delay and the charge of
+the switches follow, the injection NMOS's slopes from 20 nA to 10 uA, the
+calibration mirror's ratio and the comparator's noise
+(`benches/model_blocks.sp`, `benches/model_count.sp`). It then runs the
+model under the trim logic in Icarus and the readings through the
+decimator. The `agreement` bench compares the model's mean trip period with
+the extracted core's at 20 nA and 150 nA.
 
-The model, logic and flow rows of the specification (gain error, error of
-reading, noise, model agreement, logic bench and reset, flow slack and
-routing) have no bench yet and stand in `signoff/pending`.
+`rtl/` holds the synthesisable logic: `balpfm_sequencer` (gap, blank, read,
+clear, frames, `init`, valid flag), `balpfm_trim` (the successive
+approximation with its check frame and `cal_fail`) and `balpfm_logic` above
+them. `benches/logic_tb.sv` checks the search around the model and
+`benches/logic_reset_tb.sv` checks the outputs after reset, both in Icarus.
+`flow/flow.sh` takes `balpfm_logic` through the stock OpenROAD flow on
+sky130hd and times it at the slow and fast corners with a 5 % derate.
+
+`src/balpfm/` is the Python 3.11 package: a bit-exact integer sinc2
+decimator of length 64 (`decimator.py`) and the reading, valid flag, error,
+noise and trip-period measurements that the benches use (`measure.py`).
+Its tests are in `tests/` and run under pytest.
 
 ## 5. Mismatch, start-up and stability
 
@@ -173,7 +175,8 @@ These runs are too long for CI and are recorded in `runs/`, failures too.
 | `make review` | `calcharge` (calibration replica charge against 8.0 pC) and `gaprace` (counts read against reset pulses when the decision races the read and clear at 2 nA), both at tt | `runs/review_tt.txt`: calibration charge +0.106 %, no count slip in the gap race |
 | `make crossings` | the shortest bench of each block at ss 1.62 V 0 C with typical passives, ff 1.62 V 70 C, ss with low passives and ff 1.98 V with high passives | `runs/crossings.txt`: every row that holds at every corner is met at all four; the two rows set at tt alone (`function_tt`, `power`) are reported there as missed, up to -9.4 % and 46.7 uW, which gives `signoff sim` its exit 1 in the record |
 | `make noise` | the comparator's `.noise` | `runs/comparator_noise.txt` |
-| `make record` | copies the table of the last `make test` and the time of each bench | `runs/signoff_table.md`, `runs/ci_times.txt` |
+| `make calibrate` | the whole start-up calibration on transistors at tt, with the logic in d_cosim | `runs/calibrate.txt` |
+| `make record` | copies the table of the last `make test`, the time of each bench and the model's nominal run at each corner | `runs/signoff_table.md`, `runs/ci_times.txt`, `runs/model_*.txt` |
 
 ## 7. Use
 
@@ -181,15 +184,18 @@ The main commands are:
 
     make         # netlists of the schematics and the layouts, into build/
     make run     # the channel converting 100 nA at tt, drawn leaves extracted
-    make test    # the tests of the project's scripts, signoff run on every configuration, then the open items
+    make test    # pytest on the package and scripts, signoff run on every configuration, then the open items
 
 `make wireloads` prints the wiring between the leaves from the core's
-extraction, and `make plots` draws the core's picture. The block benches
+extraction, and `make plots` draws the core's picture and the datasheet's
+transfer curve (it needs matplotlib). The block benches
 `benches/dev_*.sp` are run by hand from the project root.
 
 The project needs these tools on the path: ngspice, xschem, Magic, netgen,
-KLayout, GNU make, Python 3.11 and the sign-off command `signoff`, with the
-SKY130 PDK under `$PDK_ROOT`. `signoff` judges every figure against the
+KLayout, Icarus Verilog, OpenROAD with OpenROAD-flow-scripts in
+`$FLOW_HOME`, Yosys, GNU make, Python 3.11 with pytest, and the sign-off
+command `signoff`, with the SKY130 PDK under `$PDK_ROOT`. `.ci/run` installs
+pytest and runs `make test`. `signoff` judges every figure against the
 locked limits in `signoff/balpfm.limits.toml` and
 `signoff/balpfm_core.limits.toml`; the project writes no checks of its own.
 Only a last line of `SIGNOFF PASS` is signed off. While items stand in
@@ -197,6 +203,7 @@ Only a last line of `SIGNOFF PASS` is signed off. While items stand in
 
 ## 8. Documents
 
+- `doc/datasheet.rst`: the datasheet, with the results over corners.
 - `doc/design_review.rst`: the findings of the plan's reviews, their fixes and the runs that cover them.
 - `doc/failures.rst`: design failures met, with cause and fix.
 - `runs/`: recorded results of runs too long for CI, and the time of each bench.
