@@ -23,7 +23,7 @@ module logic_case #(
 );
 
   // --------------------------------------------------------------------------
-  // Channel under the charge formula of the model
+  // Channel, placed by its ideal code under the charge formula
   // --------------------------------------------------------------------------
   localparam real    VRST        = 1.05;
   localparam real    VTH         = 0.75;
@@ -40,6 +40,10 @@ module logic_case #(
   localparam integer FRAME_READS = 64;
   localparam real    TIE_COUNTS  = 2.0;   // residue of one count at each end of a frame
   localparam logic [4:0] MID_CODE = 5'd16;
+
+  // normal frames at the neighbour codes, two each, after any over-range run
+  localparam integer PROBE_FIRST = OVER != 0 ? 5 : 3;
+  localparam integer LAST_FRAME  = PROBE_FIRST + 3;
 
   real pd = I_NORMAL;
   real iref_value = IREF;
@@ -74,11 +78,12 @@ module logic_case #(
     .over_range    (over_range)
   );
 
-  // The model keeps an unknown code once it has read one, and it reads the
-  // code before the reset has set it, so the code reaches the model from a
-  // variable that is known from time zero.
-  logic [4:0] model_trim = MID_CODE;
-  always @(trim) model_trim = trim;
+  // After calibration the model runs at the neighbours of the final code,
+  // switched at gap starts by the bench, while the logic keeps its own code.
+  logic       probing = 1'b0;
+  logic [4:0] probe_code = MID_CODE;
+  logic [4:0] model_trim;
+  assign model_trim = probing ? probe_code : trim;
 
   balpfm_model #(
     .C_BASE   (C_BASE),
@@ -107,32 +112,8 @@ module logic_case #(
     .count (count)
   );
 
-  // --------------------------------------------------------------------------
-  // Expected result from the same charge formula
-  // --------------------------------------------------------------------------
-  function automatic real frame_counts(input integer code);
-    real c;
-    c = C_BASE + code * LSB;
-    return I_CAL * T_FRAME / (c * (VRST - VTH) + I_CAL * T_DELAY);
-  endfunction
-
   function automatic real abs_real(input real x);
     return x < 0.0 ? -x : x;
-  endfunction
-
-  function automatic integer nearest_code();
-    integer best;
-    best = 0;
-    for (int code = 1; code < 32; code++)
-      if (abs_real(frame_counts(code) - TARGET) < abs_real(frame_counts(best) - TARGET))
-        best = code;
-    return best;
-  endfunction
-
-  // count step of one LSB at a code
-  function automatic real lsb_step(input integer code);
-    return code > 0 ? frame_counts(code - 1) - frame_counts(code)
-                    : frame_counts(0) - frame_counts(1);
   endfunction
 
   localparam logic IN_RANGE = (IDEAL >= -0.5) && (IDEAL <= 31.5);
@@ -164,7 +145,9 @@ module logic_case #(
   logic   over_expect = 1'b0;
   logic   over_seen = 1'b0;
   integer frame_reads = 0, frame_sum = 0, whole_frames = 0, normal_reads = 0;
-  integer frame_total [1:2];
+  integer frame_total [1:LAST_FRAME];
+  integer probe_count = 0;
+  integer probe_codes [0:1];
   integer over_frames = 0;
   realtime released_at = 0.0, init_fell_at = 0.0;
 
@@ -226,7 +209,7 @@ module logic_case #(
           frame_sum   = frame_sum + sample;
           if (frame_reads == FRAME_READS) begin
             whole_frames = whole_frames + 1;
-            if (whole_frames <= 2) frame_total[whole_frames] = frame_sum;
+            if (whole_frames <= LAST_FRAME) frame_total[whole_frames] = frame_sum;
           end
         end
       end else begin
@@ -253,7 +236,26 @@ module logic_case #(
       if (over_frames == 2) pd = I_NORMAL;
     end
 
-    if (valid && (OVER == 0 || over_frames >= 4)) begin
+    // --------------------------------------------------------------------------
+    // Neighbour codes into the model, each for two whole normal frames
+    // --------------------------------------------------------------------------
+    // The code is switched as the gap holding the last read of a frame
+    // begins, so that every sub-integration of the next frame runs at it.
+    if (gap && !gap_was && cal_done && !calibrating && frame_open &&
+        frame_reads == FRAME_READS - 1)
+      begin : probe_switch
+        integer next_frame, slot;
+        if (probe_count == 0) begin
+          if (trim > 5'd0)  begin probe_codes[probe_count] = trim - 1; probe_count = probe_count + 1; end
+          if (trim < 5'd31) begin probe_codes[probe_count] = trim + 1; probe_count = probe_count + 1; end
+        end
+        next_frame = whole_frames + 2;
+        slot       = (next_frame - PROBE_FIRST) / 2;
+        probing    = next_frame >= PROBE_FIRST && slot < probe_count;
+        if (probing) probe_code = probe_codes[slot];
+      end
+
+    if (valid && whole_frames >= PROBE_FIRST + 2 * probe_count - 1 && probe_count > 0) begin
       finish_case();
       done       = 1'b1;
       pd         = 0.0;
@@ -270,34 +272,66 @@ module logic_case #(
   end
 
   // --------------------------------------------------------------------------
-  // Result of the search against the formula
+  // Result of the search against the counts of the model
   // --------------------------------------------------------------------------
-  task automatic finish_case();
-    integer expected;
-    real    step, error, mean;
-    logic   code_ok;
+  function automatic real probe_mean(input integer slot);
+    return (frame_total[PROBE_FIRST + 2 * slot] + frame_total[PROBE_FIRST + 2 * slot + 1]) / 2.0;
+  endfunction
 
-    expected = nearest_code();
-    step     = lsb_step(trim);
-    mean     = (frame_total[1] + frame_total[2]) / 2.0;
-    error    = mean - TARGET;
+  task automatic finish_case();
+    integer nearest, slot;
+    real    counts_below, counts_at, counts_above, step, error, best_error;
+    logic   has_below, has_above, code_ok, beyond_end;
+    string  below_text, above_text;
+
+    has_below    = trim > 5'd0;
+    has_above    = trim < 5'd31;
+    slot         = 0;
+    counts_below = 0.0;
+    counts_above = 0.0;
+    if (has_below) begin
+      counts_below = probe_mean(slot);
+      slot         = slot + 1;
+    end
+    if (has_above) counts_above = probe_mean(slot);
+    counts_at = (frame_total[1] + frame_total[2]) / 2.0;
+    error     = counts_at - TARGET;
+
+    nearest    = trim;
+    best_error = abs_real(error);
+    if (has_below && abs_real(counts_below - TARGET) < best_error) begin
+      nearest    = trim - 1;
+      best_error = abs_real(counts_below - TARGET);
+    end
+    if (has_above && abs_real(counts_above - TARGET) < best_error) begin
+      nearest    = trim + 1;
+      best_error = abs_real(counts_above - TARGET);
+    end
 
     // A neighbour whose count is as close as a frame can resolve is a tie.
-    code_ok = (trim == expected) ||
-              ((trim == expected + 1 || trim == expected - 1) &&
-               abs_real(frame_counts(trim) - TARGET) -
-               abs_real(frame_counts(expected) - TARGET) < TIE_COUNTS);
+    code_ok = (nearest == trim) || (abs_real(error) - best_error < TIE_COUNTS);
 
-    $display("case %0d: ideal code %.1f, LSB %.2f fF, trim %0d (formula %0d), cal_fail %b, normal frames %0d %0d",
-             INDEX, IDEAL, LSB * 1.0e15, trim, expected, cal_fail, frame_total[1], frame_total[2]);
+    // The step is taken on the side of the target. A good part whose target
+    // lies beyond an end code is held to cal_fail and the nearest code only,
+    // because its reading error there is set by the part, not by the search.
+    beyond_end = (error < 0.0 && !has_below) || (error > 0.0 && !has_above);
+    if (has_below && (error < 0.0 || !has_above)) step = counts_below - counts_at;
+    else                                          step = counts_at - counts_above;
+
+    below_text = "-";
+    above_text = "-";
+    if (has_below) below_text = $sformatf("%.1f", counts_below);
+    if (has_above) above_text = $sformatf("%.1f", counts_above);
+    $display("case %0d: ideal code %.1f, LSB %.2f fF, trim %0d (nearest by count %0d), cal_fail %b, counts a frame %s %.1f %s",
+             INDEX, IDEAL, LSB * 1.0e15, trim, nearest, cal_fail, below_text, counts_at, above_text);
     $fflush;
 
-    if (!code_ok) fail(7, $sformatf("trim %0d where the formula gives %0d", trim, expected));
+    if (!code_ok) fail(7, $sformatf("trim %0d where the model counts nearest to %.1f at %0d", trim, TARGET, nearest));
     if (cal_fail !== !IN_RANGE)
       fail(8, $sformatf("cal_fail %b for an ideal code of %.1f", cal_fail, IDEAL));
-    if (IN_RANGE && abs_real(error) > step / 2.0 + 1.0)
+    if (IN_RANGE && !beyond_end && abs_real(error) > step / 2.0 + 1.0)
       fail(9, $sformatf("normal frames average %.1f counts, off by more than half an LSB (%.1f) and one count",
-                        mean, step / 2.0));
+                        counts_at, step / 2.0));
     if (OVER != 0 && !over_seen) fail(14, "400 nA never reported as over-range");
     if (init_fell_at == 0.0) fail(0, "init never fell");
   endtask

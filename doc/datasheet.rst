@@ -341,7 +341,8 @@ The table gives the same errors.
 ========
 
 The noise figure is the standard deviation of 98 valid sinc2 readings at
-10 nA from the model with every noise source on. The model adds the shot
+10 nA from the model with every noise source on. With 98 readings the
+standard error of the estimate is 7 % of its value. The model adds the shot
 noise of the photocurrent, the kTC noise of each reset on the integration
 capacitance, and a threshold that moves from crossing to crossing by the
 comparator's input-referred noise. The last two are estimates: ngspice has
@@ -431,8 +432,41 @@ from the rise of ``gap``.
      - 0 ns
      - only at a gap start
 
-9. Layout and area
-==================
+9. Logic
+========
+
+``balpfm_logic`` is synthesised and placed and routed by the stock
+OpenROAD flow on sky130hd (``flow/flow.sh``), then timed by OpenSTA one cell
+corner at a time with a 5 % derate: the slow cells (ss, 100 C, 1.60 V) with
+maximum RC and the fast cells (ff, -40 C, 1.95 V) with minimum RC, at the
+10 MHz clock. The results of the same ``make test`` are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Figure
+     - Limit
+     - Result
+   * - Worst setup slack, slow and fast corners
+     - >= 0 ns
+     - 77.13 ns
+   * - Worst hold slack, slow and fast corners
+     - >= 0 ns
+     - 0.22 ns
+   * - Violations after detailed routing
+     - 0
+     - 0
+   * - Outputs unknown after reset (Icarus)
+     - 0
+     - 0
+
+The self-checking bench runs 39 cases of capacitance around the model and
+one case of count edges at 150, 450, 550 and 650 ns into a gap; its result
+is the row ``logic_bench``.
+
+10. Layout and area
+===================
 
 The core is drawn in Magic, one script a leaf, and is clean in DRC (KLayout
 deck and Magic's full rules) and matched in LVS with netgen. Its outline is

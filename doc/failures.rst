@@ -172,3 +172,16 @@ runs named are schematic runs of the channel or of one block.
     and agreement decks now start the photodiode at the level that a copy
     of the injection path gives at the same current, which moved the
     fitted delay to 11.4 ns and the agreement at ff_hot to -0.67 %.
+
+20. Logic bench expectation off by a quarter LSB
+    The first logic bench placed each case's capacitance and derived its
+    expected code from the charge formula C x 0.3 V + I x td, which leaves
+    out the charge that the model loses to parked charge returning after
+    each gap and reset. Every case then sat 0.2 to 0.25 LSB below its label,
+    and the part labelled -0.4 LSB below code 0 read 529.5 counts against
+    533.3 +- 3.7. The bench now runs the model for two frames at each
+    neighbour of the final code and takes the nearest code and the LSB
+    step from those counts. By them the same part lies 0.7 LSB below
+    code 0, beyond the range, so it is held to code 0 with ``cal_fail``
+    low, and the error bound of half an LSB and one count applies to the
+    parts whose target lies between two codes.
