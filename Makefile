@@ -24,7 +24,7 @@ LEAVES      := balpfm_di balpfm_capbank balpfm_comparator balpfm_oneshot
 LAYOUTS     := $(patsubst %,$(BUILD)/mag/%.mag,$(LEAVES)) $(BUILD)/mag/balpfm_core.mag
 PYTHON_EXE  ?= /opt/eda/bin/python3
 
-.PHONY: all netlists layout run test review crossings noise plots wireloads record clean
+.PHONY: all netlists layout run test review crossings noise plots wireloads record calstep calibrate calibrate-record clean
 
 all: netlists layout
 
@@ -96,6 +96,59 @@ crossings: netlists layout
 	  echo "# CORNER in $(CROSSING_CORNERS)"; \
 	  for bench in $(CROSSING_BENCHES); do echo; cat $(BUILD)/crossings/$$bench.txt; done; } > runs/crossings.txt
 	@cat runs/crossings.txt
+
+# ----------------------------------------------------------------------------
+# Start-up calibration on transistors at typical, outside CI, recorded in
+# runs/ whatever the result; calstep proves its maximum step first
+# ----------------------------------------------------------------------------
+CALIBRATE   := calibrate/balpfm_calibrate.toml
+CALIBRATION := $(BUILD)/signoff/balpfm_calibrate.sim.calibrate/spec/calibrate/tt
+
+calstep: netlists layout
+	@mkdir -p runs
+	status=0; \
+	{ echo "# written by make calstep: signoff sim -j 3 $(CALIBRATE) calstep --corner tt --at iph=200n,100n,20n --at step=50n,20n,10n,5n"; \
+	  signoff sim -j 3 $(CALIBRATE) calstep --corner tt --at iph=200n,100n,20n --at step=50n,20n,10n,5n 2>&1 || status=$$?; } > runs/calstep.txt; \
+	cat runs/calstep.txt; exit $$status
+
+$(BUILD)/calibrate/calibrate_top.vvp: benches/calibrate_top.sv $(wildcard rtl/*.sv)
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ $^
+
+calibrate: netlists layout $(BUILD)/calibrate/calibrate_top.vvp
+	@mkdir -p runs
+	status=0; \
+	signoff sim -j 1 $(CALIBRATE) calibrate --corner tt > $(BUILD)/calibrate/signoff.txt 2>&1 || status=$$?; \
+	$(MAKE) --no-print-directory calibrate-record; exit $$status
+
+# The record is taken from the run folder, so it also serves a run that is
+# still going or was stopped: it then lists the stages finished so far.
+calibrate-record:
+	@mkdir -p runs
+	@{ echo "# written by make calibrate-record from $(CALIBRATION) (transistors, tt)"; \
+	  test -f $(CALIBRATION)/run.sp || { echo "# no calibration run"; exit 0; }; \
+	  echo "# run started $$(date -u -r $(CALIBRATION)/run.sp '+%F %T UTC'), record taken $$(date -u '+%F %T UTC')"; \
+	  echo; \
+	  echo "# search stages from the logic, stage 0 settles"; \
+	  cat $(CALIBRATION)/calibrate_trials.txt 2>/dev/null || echo "# no stage finished"; \
+	  echo; \
+	  if grep -q '^Total analysis time' $(CALIBRATION)/run.log 2>/dev/null; then \
+	    echo "# figures of the deck and the logic"; \
+	    grep -E '^(final_code|cal_fail|cal_done_flag|cal_end_us|cal_reads|cal_counts_read|cal_resets|lost_counts|max_step_ns|logic_[a-z_]+) += ' $(CALIBRATION)/run.log || echo "# no figures"; \
+	    sed -n 's/^Total analysis time (seconds) = */ngspice_cpu_s = /p' $(CALIBRATION)/run.log; \
+	  else \
+	    pid=; for candidate in $$(pgrep -x ngspice); do \
+	      tr '\0' ' ' < /proc/$$candidate/cmdline | grep -q "$(CALIBRATION)/run.sp" && pid=$$candidate; \
+	    done; \
+	    if [ -n "$$pid" ]; then \
+	      echo "# the run had not ended; ngspice CPU so far $$(ps -o times= -p $$pid | tr -d ' ') s"; \
+	    else \
+	      echo "# the run ended without its figures; see $(CALIBRATION)/run.log"; \
+	    fi; \
+	  fi; \
+	  test -f $(BUILD)/calibrate/signoff.txt && { echo; echo "# signoff sim"; cat $(BUILD)/calibrate/signoff.txt; } || true; \
+	} > runs/calibrate.txt
+	@cat runs/calibrate.txt
 
 # ----------------------------------------------------------------------------
 # Comparator noise at its switching point and the share of its resistor,

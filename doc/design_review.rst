@@ -212,8 +212,12 @@ core, the model and the logic.
      - The start-up calibration is seven frames, 4.48 ms, and takes about
        5.5 hours at the function bench's step.
      - moderate
-     - A larger maximum step is to be proved against ``counts_read``.
-     - Not yet covered: ``make calibrate`` and the logic are not built.
+     - A larger maximum step is proved against ``counts_read``.
+     - ``make calstep`` (``runs/calstep.txt``): 50 ns holds at 20, 100 and
+       200 nA at tt, but the time goes into the reset pulses, so the
+       calibration still needs about 4.8 CPU-hours; ``make calibrate``
+       records what it reached in ``runs/calibrate.txt``. The 2-hour budget
+       is not met.
    * - 15
      - A locked corner cannot take a per-corner ``vbp``, so the core's
        own bench cannot set it as a parameter.

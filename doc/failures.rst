@@ -185,3 +185,42 @@ runs named are schematic runs of the channel or of one block.
     code 0, beyond the range, so it is held to code 0 with ``cal_fail``
     low, and the error bound of half an LSB and one count applies to the
     parts whose target lies between two codes.
+
+21. Counts lost or added at looser truncation error
+    To shorten the start-up calibration, the count check of the function
+    bench was run at 100 nA with 10 ns steps and looser settings. trtol 3
+    read 53 counts for 64 reset pulses, trtol 7 read 129, and chgtol 1e-16
+    read 114. Device bypass held at 10 ns, but with 20 ns steps it read 65
+    for 64, and with 50 ns steps 89 for 65 (and 12 for 13 at 20 nA). As in
+    entry 4, the counter's flip-flops settle in the wrong state on clock
+    edges that the circuit makes itself. The calibration keeps trtol=1 and
+    chgtol=1e-17 without bypass and adds KLU. Its 50 ns maximum step holds
+    at 20, 100 and 200 nA (``make calstep``, ``runs/calstep.txt``).
+
+22. Calibration far over its CPU budget
+    The steps of a channel run crowd into the reset pulses: about 870 time
+    points a pulse, most of them between the comparator's trip and the
+    start of the reset and around the reset's release, at a median step of
+    17 ps. Between pulses the step stays at its maximum, so a longer
+    maximum step saves only a few per cent (91 s to 766 s of CPU for
+    100 us at 5 ns to 50 ns, ``runs/calstep.txt``). The 4.56 ms
+    calibration, about 3,800 pulses, needs about 4 million time points at
+    about 1 ms a Newton iteration on 2,122 equations, and takes about
+    4.8 CPU-hours against the 2 allowed. The budget is not met.
+
+23. Time reversal in the co-simulation
+    The first whole calibration run with 50 ns steps stopped at 9.95 us
+    with "time reversal in Icarus Shim VPI". d_cosim shortens a step that
+    ran past a change of the logic's outputs, and when that shortened step
+    then failed, ngspice went back before the time that Icarus had already
+    reached. The logic's outputs now leave d_cosim one maximum step plus
+    10 ns late, so no step is shortened. The logic then reads ``count``
+    440 ns into the gap as the channel sees it.
+
+24. Calibration stages logged one stage out of step
+    The first calibration wrapper logged a stage at each ``frame_start``,
+    which the logic raises every 64 reads during calibration, while a
+    search stage lasts 65 sub-integrations because its first read, taken
+    at the old code, is dropped. Against a behavioural channel the logged
+    codes lagged the counts by one stage. The wrapper now logs a stage when
+    the search closes it.
