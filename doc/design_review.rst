@@ -88,7 +88,8 @@ The first table lists the ten findings against the plan.
        decision falls from the gap start to after its end; counts read
        equal reset pulses in every case (``count_slips`` 0).
        ``function`` checks the same at 100 nA at every corner (row
-       ``counts_read``).
+       ``counts_read``). ``logic`` puts count edges 150, 450, 550 and
+       650 ns into a gap and checks what the logic reads.
    * - 6
      - The dark bench started at the leakage balance, where the slope is
        zero by construction, and the default gmin adds about 1 pA a
