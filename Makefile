@@ -199,15 +199,19 @@ record:
 	  echo "# configuration bench corner minutes, from the first netlist written to the last log (samples together)"; \
 	  declare -A first last; \
 	  for dir in $(BUILD)/signoff/*/spec/*/*/; do \
-	    [ -f $$dir/run.log ] || continue; \
+	    log=$$dir/run.log; [ -f $$log ] || log=$$dir/command.log; [ -f $$log ] || continue; \
 	    corner=$$(basename $$dir); corner=$${corner%%_sample_*}; \
 	    bench=$$(basename $$(dirname $$dir)); config=$$(basename $$(dirname $$(dirname $$(dirname $$dir)))); \
 	    key="$$config $$bench $$corner"; \
-	    start=$$(stat -c %Y $$dir/cells.spice); end=$$(stat -c %Y $$dir/run.log); \
+	    start=$$(stat -c %Y $$dir/cells.spice); end=$$(stat -c %Y $$log); \
 	    [ -z "$${first[$$key]:-}" ] || [ $$start -lt $${first[$$key]} ] && first[$$key]=$$start; \
 	    [ -z "$${last[$$key]:-}" ] || [ $$end -gt $${last[$$key]} ] && last[$$key]=$$end; \
 	  done; \
-	  for key in "$${!first[@]}"; do echo "$$key $$(( ($${last[$$key]} - $${first[$$key]} + 30) / 60 ))"; done | sort; } > runs/ci_times.txt
+	  for key in "$${!first[@]}"; do echo "$$key $$(( ($${last[$$key]} - $${first[$$key]} + 30) / 60 ))"; done | sort; \
+	  echo; echo "# configuration phase seconds, as signoff run reported them in report.json"; \
+	  for report in $(BUILD)/signoff/*/report.json; do \
+	    python3 -c 'import json, sys; d = json.load(open(sys.argv[1])); [print(d["name"], k, v["seconds"]) for k, v in d["checks"].items() if "seconds" in v]' $$report; \
+	  done; } > runs/ci_times.txt
 	for corner in tt ss_cold ff_hot; do \
 	  log=$(BUILD)/signoff/balpfm/spec/model/$$corner/command.log; \
 	  test -s $$log || { echo "missing $$log"; exit 1; }; \

@@ -185,7 +185,7 @@ those same netlists at the same corner.
      - channel
    * - Gain error at 100 nA after trim, 8 mismatch samples
      - +-2 %
-     - -0.40 to +0.33 %
+     - -1.13 to +0.46 %
      - -1.00 to +0.80 %
      - -1.10 to +0.25 %
      - model
@@ -398,6 +398,56 @@ count charges of the transistor channel (about 124 fC at code 16 at tt,
      - 24
      - 24 to 25
      - 0
+
+The whole calibration was also run once on transistors at tt
+(``make calibrate``, record in ``runs/calibrate.txt``): the channel with its
+four drawn leaves extracted and the calibration source and counter as
+schematics, under the synthesisable logic in ngspice's d_cosim. Its stages
+are given below, each count being the sum of the 64 reads that the logic
+kept.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - Stage
+     - Code
+     - Count
+     - Bit decision
+   * - settling
+     - 16
+     - 513
+     - discarded
+   * - bit 4
+     - 16
+     - 514
+     - cleared (not above 530)
+   * - bit 3
+     - 8
+     - 569
+     - kept
+   * - bit 2
+     - 12
+     - 541
+     - kept
+   * - bit 1
+     - 14
+     - 528
+     - cleared
+   * - bit 0
+     - 13
+     - 534
+     - kept
+   * - check
+     - 13
+     - 533
+     - ``cal_fail`` low
+
+The transistors land on code 13, the code of the nominal model at tt.
+``cal_done`` rose at 4,559 us, after 3,789 reset pulses, with no count lost
+between the pulses and the counter's reads. The run took 14,599 s of
+ngspice CPU on one core (4.06 hours), against 2 hours aimed at; the cost
+is explained in ``doc/failures.rst``, entry 22.
 
 8. Timing of a gap
 ==================

@@ -216,8 +216,8 @@ core, the model and the logic.
      - A larger maximum step is proved against ``counts_read``.
      - ``make calstep`` (``runs/calstep.txt``): 50 ns holds at 20, 100 and
        200 nA at tt, but the time goes into the reset pulses, so the
-       calibration still needs about 4.8 CPU-hours; ``make calibrate``
-       records what it reached in ``runs/calibrate.txt``. The 2-hour budget
+       whole calibration took 4.06 CPU-hours and landed on code 13 with
+       ``cal_fail`` low (``make calibrate``, ``runs/calibrate.txt``). The 2-hour budget
        is not met.
    * - 15
      - A locked corner cannot take a per-corner ``vbp``, so the core's

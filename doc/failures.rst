@@ -202,11 +202,20 @@ runs named are schematic runs of the channel or of one block.
     points a pulse, most of them between the comparator's trip and the
     start of the reset and around the reset's release, at a median step of
     17 ps. Between pulses the step stays at its maximum, so a longer
-    maximum step saves only a few per cent (91 s to 766 s of CPU for
-    100 us at 5 ns to 50 ns, ``runs/calstep.txt``). The 4.56 ms
-    calibration, about 3,800 pulses, needs about 4 million time points at
-    about 1 ms a Newton iteration on 2,122 equations, and takes about
-    4.8 CPU-hours against the 2 allowed. The budget is not met.
+    maximum step saves little: at 20 nA a 50 ns step took 91 s of CPU
+    against 145 s at 5 ns, but at 100 nA the four steps from 5 ns to 50 ns
+    took 374 s to 428 s and at 200 nA 746 s to 766 s (``make calstep``,
+    ``runs/calstep.txt``). The first estimate of the 4.56 ms calibration,
+    about 3,800 pulses at about 1 ms a Newton iteration on 2,122
+    equations, was 4.8 CPU-hours. The whole run at 50 ns with KLU
+    (``make calibrate``, ``runs/calibrate.txt``) landed on code 13 with
+    ``cal_fail`` low, the code that the model finds at tt, after 3,789
+    pulses and 14,599 s of ngspice CPU, 4.06 hours against the 2 allowed.
+    Three settings are recorded: the function bench's 1 ns step (about
+    5.5 hours projected from its CPU a step), looser truncation error and
+    device bypass (entry 21, which lose or add counts), and the 50 ns step
+    with KLU of this run. The speed of KLU alone was not measured. The
+    budget is not met.
 
 23. Time reversal in the co-simulation
     The first whole calibration run with 50 ns steps stopped at 9.95 us
