@@ -176,7 +176,7 @@ These runs are too long for CI and are recorded in `runs/`, failures too.
 | `make crossings` | the shortest bench of each block at ss 1.62 V 0 C with typical passives, ff 1.62 V 70 C, ss with low passives and ff 1.98 V with high passives | `runs/crossings.txt`: every row that holds at every corner is met at all four; the two rows set at tt alone (`function_tt`, `power`) are reported there as missed, up to -9.4 % and 46.7 uW, which gives `signoff sim` its exit 1 in the record |
 | `make noise` | the comparator's `.noise` | `runs/comparator_noise.txt` |
 | `make calibrate` | the whole start-up calibration on transistors at tt, with the logic in d_cosim | `runs/calibrate.txt`: code 13, `cal_fail` low, 14,599 s of ngspice CPU against the 2 hours aimed at (open in `signoff/pending`) |
-| `make record` | copies the table of the last `make test`, the time of each bench and phase and the model's nominal run at each corner | `runs/signoff_table.md`, `runs/ci_times.txt` (the faults phase of the top configuration took 320 s), `runs/model_*.txt` |
+| `make record` | copies the table of the last `make test`, the time of each bench and phase and the model's nominal run at each corner | `runs/signoff_table.md`, `runs/ci_times.txt` (the faults phase of the top configuration took 320 s), `runs/model_tt.txt`, `runs/model_ss_cold.txt`, `runs/model_ff_hot.txt` |
 
 ## 7. Use
 
