@@ -22,7 +22,10 @@ MAGICRC     := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC       := magic -dnull -noconsole -rcfile $(MAGICRC)
 LEAVES      := balpfm_di balpfm_capbank balpfm_comparator balpfm_oneshot
 LAYOUTS     := $(patsubst %,$(BUILD)/mag/%.mag,$(LEAVES)) $(BUILD)/mag/balpfm_core.mag
-PYTHON_EXE  ?= /opt/eda/bin/python3
+PYTHON_EXE  ?= python3
+
+# commit named by every record under runs/
+COMMIT      := $(shell git rev-parse HEAD)$(shell git diff --quiet HEAD -- . ':!runs' 2>/dev/null || echo ' with uncommitted changes')
 
 .PHONY: all netlists layout run test review crossings noise plots wireloads record calstep calibrate calibrate-record clean
 
@@ -73,6 +76,7 @@ review: netlists layout
 	@mkdir -p runs
 	status=0; \
 	{ echo "# written by make review: signoff sim review/balpfm_review.toml calcharge gaprace --corner tt"; \
+	  echo "commit $(COMMIT)"; \
 	  signoff sim review/balpfm_review.toml calcharge gaprace --corner tt 2>&1 || status=$$?; } > runs/review_tt.txt; \
 	cat runs/review_tt.txt; exit $$status
 
@@ -94,6 +98,7 @@ crossings: netlists layout
 	{ echo "# written by make crossings: signoff sim crossings/balpfm_crossings.toml BENCH --corner CORNER --samples 0"; \
 	  echo "# BENCH in $(CROSSING_BENCHES)"; \
 	  echo "# CORNER in $(CROSSING_CORNERS)"; \
+	  echo "commit $(COMMIT)"; \
 	  for bench in $(CROSSING_BENCHES); do echo; cat $(BUILD)/crossings/$$bench.txt; done; } > runs/crossings.txt
 	@cat runs/crossings.txt
 
@@ -108,6 +113,7 @@ calstep: netlists layout
 	@mkdir -p runs
 	status=0; \
 	{ echo "# written by make calstep: signoff sim -j 3 $(CALIBRATE) calstep --corner tt --at iph=200n,100n,20n --at step=50n,20n,10n,5n"; \
+	  echo "commit $(COMMIT)"; \
 	  signoff sim -j 3 $(CALIBRATE) calstep --corner tt --at iph=200n,100n,20n --at step=50n,20n,10n,5n 2>&1 || status=$$?; } > runs/calstep.txt; \
 	cat runs/calstep.txt; exit $$status
 
@@ -117,6 +123,7 @@ $(BUILD)/calibrate/calibrate_top.vvp: benches/calibrate_top.sv $(wildcard rtl/*.
 
 calibrate: netlists layout $(BUILD)/calibrate/calibrate_top.vvp
 	@mkdir -p runs
+	@mkdir -p $(BUILD)/calibrate; echo "$(COMMIT)" > $(BUILD)/calibrate/commit.txt
 	status=0; \
 	signoff sim -j 1 $(CALIBRATE) calibrate --corner tt > $(BUILD)/calibrate/signoff.txt 2>&1 || status=$$?; \
 	$(MAKE) --no-print-directory calibrate-record; exit $$status
@@ -127,6 +134,7 @@ calibrate-record:
 	@mkdir -p runs
 	@{ echo "# written by make calibrate-record from $(CALIBRATION) (transistors, tt)"; \
 	  test -f $(CALIBRATION)/run.sp || { echo "# no calibration run"; exit 0; }; \
+	  echo "commit $$(cat $(BUILD)/calibrate/commit.txt)"; \
 	  echo "# run started $$(date -u -r $(CALIBRATION)/run.sp '+%F %T UTC'), record taken $$(date -u '+%F %T UTC')"; \
 	  echo; \
 	  echo "# search stages from the logic, stage 0 settles"; \
@@ -158,6 +166,7 @@ noise: netlists
 	@mkdir -p runs $(BUILD)/noise
 	printf "set num_threads=1\n" > $(BUILD)/noise/.spiceinit
 	{ echo "# written by make noise: ngspice -b benches/dev_noise.sp (schematic, tt, 27 C)"; \
+	  echo "commit $(COMMIT)"; \
 	  SPICE_USERINIT_DIR=$(BUILD)/noise ngspice -b benches/dev_noise.sp 2>&1 \
 	    | grep -E '^(vb_v|out_v|input_uv|output_uv|resistor_uv|resistor_share_pct) '; } > runs/comparator_noise.txt
 	@cat runs/comparator_noise.txt
@@ -194,8 +203,10 @@ test: netlists layout
 record:
 	@mkdir -p runs
 	{ echo "Copied by make record from build/signoff/balpfm/spec/table.md after make test."; echo; \
+	  echo "commit $(COMMIT)"; echo; \
 	  cat $(BUILD)/signoff/balpfm/spec/table.md; } > runs/signoff_table.md
 	{ echo "# written by make record from build/signoff/*/spec after make test"; \
+	  echo "commit $(COMMIT)"; \
 	  echo "# configuration bench corner minutes, from the first netlist written to the last log (samples together)"; \
 	  declare -A first last; \
 	  for dir in $(BUILD)/signoff/*/spec/*/*/; do \
@@ -216,6 +227,7 @@ record:
 	  log=$(BUILD)/signoff/balpfm/spec/model/$$corner/command.log; \
 	  test -s $$log || { echo "missing $$log"; exit 1; }; \
 	  { echo "# copied by make record from $$log after make test (model, nominal run at $$corner)"; \
+	  echo "commit $(COMMIT)"; \
 	    cat $$log; } > runs/model_$$corner.txt; \
 	done
 	@cat runs/signoff_table.md runs/ci_times.txt
