@@ -46,6 +46,8 @@ module logic_reset_tb;
 
   integer unknown = 0;
   integer checks  = 0;
+  integer edges   = 0;
+  integer shown   = 0;
 
   task automatic check_outputs(input string point);
     integer here;
@@ -53,10 +55,28 @@ module logic_reset_tb;
     for (int i = 0; i < $bits(outputs); i++)
       if (outputs[i] !== 1'b0 && outputs[i] !== 1'b1) here = here + 1;
     checks = checks + 1;
-    if (here != 0)
-      $display("%s: %0d unknown output bits (%b)", point, here, outputs);
+    if (here != 0 && shown < 20) begin
+      $display("%0t ns, %s: %0d unknown output bits (%b)", $time, point, here, outputs);
+      shown = shown + 1;
+    end
     unknown = unknown + here;
   endtask
+
+  // --------------------------------------------------------------------------
+  // Every output 1 ns after every clock edge and every change of rst_n,
+  // from time zero to the end, reset or not
+  // --------------------------------------------------------------------------
+  logic running = 1'b1;
+
+  always @(clk) if (running) begin
+    edges = edges + 1;
+    #1 check_outputs(rst_n ? "clock edge" : "clock edge in reset");
+  end
+
+  always @(rst_n) if (running) begin
+    edges = edges + 1;
+    #1 check_outputs("rst_n change");
+  end
 
   // --------------------------------------------------------------------------
   // Counter input: unknown during reset, random once the channel runs
@@ -66,37 +86,30 @@ module logic_reset_tb;
 
   always @(posedge clk) if (random_count) count <= $random(seed);
 
-  task automatic run_after_release(input string name);
-    #150     check_outputs({name, ", one clock after release"});
-    #10500   check_outputs({name, ", after the init read"});
-    #10000   check_outputs({name, ", after the first calibration read"});
-    #700000  check_outputs({name, ", after the settling frame"});
-    #4000000 check_outputs({name, ", after calibration"});
-    #1500000 check_outputs({name, ", two frames after calibration"});
-  endtask
+  // init, calibration and two normal frames after a release
+  localparam integer RUN_NS = 6_220_650;
 
   initial begin
     // all inputs unknown, reset low from time zero
     count = 5'bx;
     rst_n = 1'b0;
-    #1  check_outputs("first reset, 1 ns in");
-    #1019 check_outputs("first reset, before release");
-    random_count = 1'b1;
+    #1020 random_count = 1'b1;
     #3  rst_n = 1'b1;
-    run_after_release("first reset");
+    #RUN_NS;
 
     // reset again in mid-run, the counter unknown and then random
     #3337 rst_n = 1'b0;
     random_count = 1'b0;
     count = 5'bx;
-    #1  check_outputs("second reset, 1 ns in");
-    #2000 check_outputs("second reset, before release");
-    random_count = 1'b1;
+    #2001 random_count = 1'b1;
     #17 rst_n = 1'b1;
-    run_after_release("second reset");
+    #RUN_NS;
 
-    if (checks != 16) $display("only %0d of 16 checks ran", checks);
-    $display("unknown_outputs = %0d", checks == 16 ? unknown : unknown + 1);
+    #2 running = 1'b0;
+    if (checks != edges || checks < 2 * RUN_NS / 50)
+      $display("only %0d checks for %0d edges", checks, edges);
+    $display("checks = %0d", checks);
+    $display("unknown_outputs = %0d", (checks == edges && checks >= 2 * RUN_NS / 50) ? unknown : unknown + 1);
     $finish;
   end
 
