@@ -71,6 +71,8 @@ cat "$timing/slack.txt"
 
 setup=$(awk '{ v = $5 + 0; if (NR == 1 || v < m) m = v } END { printf "%.3f", m }' "$timing/slack.txt")
 hold=$(awk '{ v = $9 + 0; if (NR == 1 || v < m) m = v } END { printf "%.3f", m }' "$timing/slack.txt")
+unconstrained=$(awk '$13 ~ /^[0-9]+$/ { n += $13; seen++ } END { if (seen == 2) print n }' "$timing/slack.txt")
+[ -n "$unconstrained" ] || fail "no count of unconstrained endpoints at both corners"
 
 # ----------------------------------------------------------------------------
 # Violations left by the detailed router; its report is empty when clean
@@ -82,6 +84,8 @@ logged=$(grep 'DRT-0199' "$logs/5_2_route.log" | tail -1 | sed 's/.*= *\([0-9]*\
 [ -n "$logged" ] || fail "no violation count in the router's log"
 [ "$logged" -gt "$violations" ] && violations=$logged
 
+echo "unconstrained_endpoints = $unconstrained"
+[ "$unconstrained" -eq 0 ] || fail "$unconstrained unconstrained endpoints, see build/flow/sta"
 echo "setup_slack_ns = $setup"
 echo "hold_slack_ns = $hold"
 echo "route_violations = $violations"

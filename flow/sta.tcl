@@ -18,5 +18,11 @@ report_parasitic_annotation -report_unannotated > $::env(STA_REPORT)_annotation.
 report_checks -path_delay max -format full_clock_expanded -digits 3 > $::env(STA_REPORT)_setup.rpt
 report_checks -path_delay min -format full_clock_expanded -digits 3 > $::env(STA_REPORT)_hold.rpt
 
-puts [format "corner %s: setup slack %.3f ns, hold slack %.3f ns" $::env(STA_CORNER) \
-        [sta::worst_slack -max] [sta::worst_slack -min]]
+# unconstrained endpoints would escape both slack figures
+with_output_to_variable unconstrained_text { check_setup -verbose -unconstrained_endpoints }
+set unconstrained 0
+regexp {There (?:are|is) ([0-9]+) unconstrained endpoint} $unconstrained_text -> unconstrained
+puts -nonewline $unconstrained_text
+
+puts [format "corner %s: setup slack %.3f ns, hold slack %.3f ns, unconstrained endpoints %d" \
+        $::env(STA_CORNER) [sta::worst_slack -max] [sta::worst_slack -min] $unconstrained]
