@@ -202,9 +202,17 @@ test: netlists layout
 # ----------------------------------------------------------------------------
 record:
 	@mkdir -p runs
-	{ echo "Copied by make record from build/signoff/balpfm/spec/table.md after make test."; echo; \
-	  echo "commit $(COMMIT)"; echo; \
-	  cat $(BUILD)/signoff/balpfm/spec/table.md; } > runs/signoff_table.md
+	for config in $(notdir $(basename $(CONFIGS))); do \
+	  for file in table.md values.csv; do \
+	    test -s $(BUILD)/signoff/$$config/spec/$$file || { echo "missing $(BUILD)/signoff/$$config/spec/$$file"; exit 1; }; \
+	  done; \
+	  { echo "Copied by make record from build/signoff/$$config/spec/table.md after make test."; echo; \
+	    echo "commit $(COMMIT)"; echo; \
+	    cat $(BUILD)/signoff/$$config/spec/table.md; } > runs/$${config}_table.md; \
+	  { echo "# copied by make record from build/signoff/$$config/spec/values.csv after make test"; \
+	    echo "commit $(COMMIT)"; \
+	    cat $(BUILD)/signoff/$$config/spec/values.csv; } > runs/$${config}_values.csv; \
+	done
 	{ echo "# written by make record from build/signoff/*/spec after make test"; \
 	  echo "commit $(COMMIT)"; \
 	  echo "# configuration bench corner minutes, from the first netlist written to the last log (samples together)"; \
@@ -230,7 +238,7 @@ record:
 	  echo "commit $(COMMIT)"; \
 	    cat $$log; } > runs/model_$$corner.txt; \
 	done
-	@cat runs/signoff_table.md runs/ci_times.txt
+	@cat $(patsubst signoff/%.toml,runs/%_table.md,$(CONFIGS)) runs/ci_times.txt
 
 clean:
 	rm -rf $(BUILD)
