@@ -233,3 +233,17 @@ runs named are schematic runs of the channel or of one block.
     at the old code, is dropped. Against a behavioural channel the logged
     codes lagged the counts by one stage. The wrapper now logs a stage when
     the search closes it.
+
+25. Photocharge gained at 2 nA at ss_cold
+    The photocharge bench, which compares the charge that the reset
+    reference returns to ``integ`` with the charge that leaves the
+    photodiode node between two equal levels of ``integ``, read +0.36 % at
+    2.17 nA at ss_cold, against -0.04 % at tt, -0.09 % at ff_hot and
+    within 0.04 % from 21.3 nA to 197 nA at every corner (``photocharge``,
+    extracted leaves). Charge is gained, not lost. The same deck with the
+    gap and blank sources held low read +0.07 %, so the gaps bring about
+    0.075 fC each. A hold switch of twice the width read +0.29 %, a 1 ns
+    maximum step +0.30 % and reltol 1e-4 +0.35 % (one-off runs of the
+    bench's deck at 2.17 nA, outside the configuration), so neither the
+    switch's channel charge alone nor the step control explains it. The
+    source is not separated and the row ``photo_charge_range`` stays open.
