@@ -31,8 +31,8 @@ cvbp       vbp        0  5f
 
 vbdi_src   vbdi_src   0  0.8
 rbdi       vbdi_src   vbdi  1k
-xdi        drain_di vbdi pc 0  sky130_fd_pr__nfet_01v8 l=1 w=2 nf=1
-+          ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
+xdi        drain_di vbdi pc 0  sky130_fd_pr__nfet_01v8 l=1 w=10 nf=1
++          ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029
 
 * The replica drain is parked for 1 us every 10 us (gap) and for 40 ns
 * every 1.25 us (reset pulses near 100 nA).
