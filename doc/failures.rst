@@ -247,3 +247,32 @@ runs named are schematic runs of the channel or of one block.
     bench's deck at 2.17 nA, outside the configuration), so neither the
     switch's channel charge alone nor the step control explains it. The
     source is not separated and the row ``photo_charge_range`` stays open.
+
+26. Calibration mirror error split and its cure
+    A development deck that samples mismatch on one device type at a time
+    (``benches/dev_mirror_split.sp``, tt, seeds 1 to 100, 0.39 % with every
+    device sampled) gave 0.28 % from the NMOS turnaround stacks and 0.27 %
+    from the PMOS units, while the LVT cascodes and the LVT diode device
+    add nothing. The split is even, not mostly NMOS as the hand estimate
+    had it. The PMOS units run in strong inversion, where a unit's error
+    rests on its length and not its width, which is why wider units did
+    not help (entry 15). The NMOS sink has no room for more overdrive: at
+    ss_cold ``pc`` sits at 0.254 V and dips to about 0.204 V in a gap, and
+    the sink holds within 0.1 % only above about 0.19 V. The best static
+    sizing found, PMOS units of 8 x 3/20 with NMOS stacks of 6 x 12/20,
+    gave 0.26 % on the development seeds (about 0.30 % on the sign-off
+    draws, which read 12 % higher) for twice the gate area, and left the
+    ``iref`` pin at 0.149 V at ss_cold. Rotation, tried in a development
+    frame with kit NMOS switches driven by bench sources
+    (``benches/dev_calsrc_rotation.sp``), stepped the PMOS output unit once
+    a gap and swapped the turnaround's diode and sink twice a frame; over
+    100 seeds the frame's ratio sigma fell from 0.390 % to 0.0058 %, with a
+    systematic +0.097 % at tt, -0.018 % at ss_cold and +0.204 % at ff_hot
+    without mismatch. Swapping the turnaround at every gap added +1.6 %,
+    because each swap draws about 16 fC from ``pc`` into the stack tops.
+    Rotation is the topology taken for the drawn calibration source. It
+    needs a step clock and a frame-half signal from the sequencer, a ring
+    of standard cells and 26 switches, and was not built into the channel
+    in this stage, so ``mirror_ratio`` stays open at 0.44 %. The three
+    recorded attempts are the wider devices of entry 15, the static sizing
+    and the rotation frame of this entry.
