@@ -70,7 +70,8 @@ def test_other_length():
 
 
 def test_empty():
-    assert sinc2([]) == []
+    with pytest.raises(ValueError, match="empty count stream"):
+        sinc2([])
 
 
 # ----------------------------------------------------------------------------

@@ -12,6 +12,8 @@ def check_counts(counts, length=FRAME):
         raise ValueError(f"decimation length {length!r} is not a positive integer")
 
     counts = list(counts)
+    if not counts:
+        raise ValueError("empty count stream")
     for index, count in enumerate(counts):
         if isinstance(count, bool) or not isinstance(count, int):
             raise ValueError(f"count {count!r} at index {index} is not an integer")
@@ -45,7 +47,7 @@ def sinc2(counts, length=FRAME):
     0, and the weights add to L*L (4096 for L = 64), so a constant count c
     gives exactly 4096 c once two frames have been seen. Counts before the
     stream are taken as zero, so output 0 covers frame 0 alone (2080 c for
-    a constant c).
+    a constant c). An empty stream is an error, as is a truncated one.
     """
     counts = check_counts(counts, length)
 

@@ -23,6 +23,7 @@ FIELD = re.compile(r"[0-9]+")
 class Stream:
     counts: list
     cal: list
+    over_range: list
 
 
 @dataclass(frozen=True)
@@ -30,13 +31,15 @@ class Reading:
     output: int
     na: float
     valid: bool
+    over_range: bool = False
 
 
 # ----------------------------------------------------------------------------
 # Count stream file
 # ----------------------------------------------------------------------------
 def read_stream(path):
-    """Read a count stream of "<count> <cal>" lines, one a sub-integration."""
+    """Read a count stream of "<count> <cal> <over_range>" lines, one a
+    sub-integration, as the logic reads them."""
     path = Path(path)
     try:
         text = path.read_text()
@@ -45,18 +48,23 @@ def read_stream(path):
 
     counts = []
     cal = []
+    over_range = []
     for number, line in enumerate(text.splitlines(), start=1):
         fields = line.split()
-        if len(fields) != 2 or not all(FIELD.fullmatch(field) for field in fields):
-            raise ValueError(f"{path}:{number}: expected '<count> <cal>', got {line!r}")
+        if len(fields) != 3 or not all(FIELD.fullmatch(field) for field in fields):
+            raise ValueError(f"{path}:{number}: expected '<count> <cal> <over_range>', "
+                             f"got {line!r}")
 
-        count, flag = int(fields[0]), int(fields[1])
+        count, flag, over = (int(field) for field in fields)
         if count > COUNT_MAX:
             raise ValueError(f"{path}:{number}: count {count} is outside 0..{COUNT_MAX}")
         if flag > 1:
             raise ValueError(f"{path}:{number}: cal {flag} is neither 0 nor 1")
+        if over > 1:
+            raise ValueError(f"{path}:{number}: over_range {over} is neither 0 nor 1")
         counts.append(count)
         cal.append(flag)
+        over_range.append(over)
 
     if not counts:
         raise ValueError(f"{path}: empty count stream")
@@ -64,7 +72,7 @@ def read_stream(path):
         raise ValueError(f"{path}:{len(counts)}: stream ends inside a frame "
                          f"({len(counts)} lines, not a whole number of {FRAME}-line "
                          f"frames, truncated)")
-    return Stream(counts, cal)
+    return Stream(counts, cal, over_range)
 
 
 # ----------------------------------------------------------------------------
@@ -75,7 +83,16 @@ def reading_na(output):
     return output * COUNT_CHARGE_C / (WEIGHT_SUM * SUBINTEGRATION_S) * 1e9
 
 
-def take_readings(counts, cal):
+def frame_flags(flags, name, size):
+    flags = list(flags)
+    if len(flags) != size:
+        raise ValueError(f"{len(flags)} {name} flags for {size} counts")
+    if any(flag not in (0, 1) for flag in flags):
+        raise ValueError(f"{name} flags must be 0 or 1")
+    return [any(flags[start:start + FRAME]) for start in range(0, size, FRAME)]
+
+
+def take_readings(counts, cal, over_range):
     """Decimate a stream and flag each reading as the logic's valid does.
 
     Reading k is valid when frames k-1 and k hold no sub-integration with
@@ -84,19 +101,23 @@ def take_readings(counts, cal):
     after the last calibration sub-integration. Reading 0 is never valid,
     because the decimator starts from zero and that reading covers one
     frame only.
+
+    A reading is also invalid, and marked over-range, when either of its
+    frames has over_range raised or holds a count of 31. The counter stops
+    at 31, so such a frame lost counts whatever the flag says.
     """
     counts = check_counts(counts)
-    cal = list(cal)
-    if len(cal) != len(counts):
-        raise ValueError(f"{len(cal)} cal flags for {len(counts)} counts")
-    if any(flag not in (0, 1) for flag in cal):
-        raise ValueError("cal flags must be 0 or 1")
+    frame_cal = frame_flags(cal, "cal", len(counts))
+    frame_over = frame_flags(over_range, "over_range", len(counts))
+    for frame in range(len(frame_over)):
+        if COUNT_MAX in counts[frame * FRAME:(frame + 1) * FRAME]:
+            frame_over[frame] = True
 
-    frame_cal = [any(cal[start:start + FRAME]) for start in range(0, len(cal), FRAME)]
     result = []
     for frame, output in enumerate(sinc2(counts)):
-        valid = frame >= 1 and not frame_cal[frame - 1] and not frame_cal[frame]
-        result.append(Reading(output, reading_na(output), valid))
+        over = frame_over[frame] or (frame >= 1 and frame_over[frame - 1])
+        valid = frame >= 1 and not frame_cal[frame - 1] and not frame_cal[frame] and not over
+        result.append(Reading(output, reading_na(output), valid, over))
     return result
 
 
@@ -125,6 +146,26 @@ def noise_pa(readings, minimum=2):
     if len(values) < minimum:
         raise ValueError(f"noise needs at least {minimum} valid readings, got {len(values)}")
     return statistics.stdev(values) * 1e3
+
+
+def batch_mean(values, batch):
+    """Mean of values and its standard error from means of whole batches.
+
+    Consecutive readings share a frame and their quantization errors are
+    correlated, so the standard error is taken from the spread of the means
+    of batches of consecutive values, not from the values themselves. Values
+    left over at the start are dropped, since they lie nearest a step.
+    """
+    values = list(values)
+    if isinstance(batch, bool) or not isinstance(batch, int) or batch < 1:
+        raise ValueError(f"batch of {batch!r} is not a positive integer")
+    batches = len(values) // batch
+    if batches < 2:
+        raise ValueError(f"{len(values)} values make {batches} batches of {batch}, "
+                         f"a standard error needs two")
+    kept = values[len(values) - batches * batch:]
+    means = [statistics.fmean(kept[n * batch:(n + 1) * batch]) for n in range(batches)]
+    return statistics.fmean(means), statistics.stdev(means) / batches ** 0.5
 
 
 def worst(values):
