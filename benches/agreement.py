@@ -8,7 +8,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from model import ROOT, fail, need, parameters, spice
+from model import BLOCK_FIGURES, COUNT_FIGURES, ROOT, fail, need, parameters, spice
 
 from balpfm.measure import falling_edges, mean_period, read_waveform
 
@@ -76,12 +76,9 @@ def main():
     try:
         # the model's parameters come from the same block runs as the model bench
         blocks = spice("model_blocks.sp", folder / "blocks", header, netlist)
-        need(blocks, ["cap_code0_ff", "cap_code1_ff", "cap_code2_ff", "cap_code4_ff",
-                      "cap_code8_ff", "cap_code16_ff", "vt_di_mv", "vt_di1_mv", "vt_di2_mv",
-                      "vt_di3_mv", "mirror_ratio",
-                      "comp_noise_uv"], "model_blocks.sp")
+        need(blocks, BLOCK_FIGURES, "model_blocks.sp")
         count = spice("model_count.sp", folder / "count", header, netlist)
-        need(count, ["charge_50n_fc", "charge_200n_fc", "crossing_ns", "hold_ns"], "model_count.sp")
+        need(count, COUNT_FIGURES, "model_count.sp")
         params = parameters(blocks, count, temp_c, seed)
 
         errors = []

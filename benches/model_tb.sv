@@ -22,6 +22,14 @@ module model_tb;
   logic [4:0] trim, sample;
   logic       sample_strobe, frame_start, valid, cal_done, cal_fail, over_range;
 
+  // sequence of the bench after calibration
+  logic       own_sequence = 1'b0;
+  logic       own_gap = 1'b0, own_blank = 1'b0, own_clr = 1'b0;
+  logic       model_gap, model_blank, model_clr;
+  logic [4:0] own_sample;
+  logic       own_strobe = 1'b0, own_frame_start = 1'b0, own_over = 1'b0;
+  integer     own_index = 0;
+
   // ---------------------------------------------------------------------------
   // Logic and model
   // ---------------------------------------------------------------------------
@@ -48,8 +56,11 @@ module model_tb;
   // logic runs its search on counts that it cannot steer.
   logic       model_cal;
   logic [4:0] model_trim;
-  assign model_cal  = `UNTRIMMED ? 1'b0 : cal;
-  assign model_trim = `UNTRIMMED ? 5'(UNTRIMMED_CODE) : trim;
+  assign model_cal   = `UNTRIMMED ? 1'b0 : cal;
+  assign model_trim  = `UNTRIMMED ? 5'(UNTRIMMED_CODE) : trim;
+  assign model_gap   = own_sequence ? own_gap : gap;
+  assign model_blank = own_sequence ? own_blank : blank;
+  assign model_clr   = own_sequence ? own_clr : clr;
 
   balpfm_model #(
     .C_BASE       (`C_BASE),
@@ -59,12 +70,18 @@ module model_tb;
     .C_BIT3       (`C_BIT3),
     .C_BIT4       (`C_BIT4),
     .Q_SWITCH     (`Q_SWITCH),
+    .Q_SWITCH_CAL (`Q_SWITCH_CAL),
     .T_DELAY      (`T_DELAY),
     .T_HOLD       (`T_HOLD),
     .VT_DI        (`VT_DI),
     .VT_DI1       (`VT_DI1),
     .VT_DI2       (`VT_DI2),
     .VT_DI3       (`VT_DI3),
+    .VT_RDI       (`VT_RDI),
+    .VT_RDI1      (`VT_RDI1),
+    .VT_RDI2      (`VT_RDI2),
+    .VT_RDI3      (`VT_RDI3),
+    .C_PC         (`C_PC),
     .MIRROR_RATIO (`MIRROR_RATIO),
     .NOISE        (`NOISE),
     .SEED         (`SEED),
@@ -75,26 +92,65 @@ module model_tb;
     .iref  (iref),
     .vrst  (vrst),
     .vth   (vth),
-    .gap   (gap),
-    .blank (blank),
-    .clr   (clr),
+    .gap   (model_gap),
+    .blank (model_blank),
+    .clr   (model_clr),
     .cal   (model_cal),
     .init  (init),
     .trim  (model_trim),
     .count (count)
   );
 
-  always #50 clk = ~clk;
+  always #50 if (!own_sequence) clk = ~clk;
 
   // ---------------------------------------------------------------------------
-  // Segments from segments.txt: current in nA and frames, one a line
+  // Sequence after calibration
   // ---------------------------------------------------------------------------
-  integer plan, summary, stream, status, frames, index;
+  // Once calibrated, the bench stops the logic's clock and drives gap, blank,
+  // clr and the read itself with the logic's timing (blank at 200 ns, read at
+  // 500 ns, clr from 600 to 700 ns, gap and blank low at 1000 ns), because
+  // the 10 MHz clock would otherwise take most of the sweep's time. The
+  // logic bench checks that timing on the logic itself.
+  task automatic take_over();
+    do @(posedge clk); while (!(sample_strobe && frame_start && cal_done));
+
+    // 600 ns into the gap whose read began this frame
+    own_gap         = 1'b1;
+    own_blank       = 1'b1;
+    own_clr         = 1'b1;
+    own_sequence    = 1'b1;
+    own_index       = 1;
+    own_over        = sample == 5'd31;
+    #100 own_clr    = 1'b0;
+    #300 own_gap    = 1'b0;
+    own_blank       = 1'b0;
+    forever begin
+      #9000 own_gap   = 1'b1;
+      #200  own_blank = 1'b1;
+      #300;
+      own_sample      = count;
+      own_frame_start = own_index == 0;
+      own_over        = (own_index == 0 ? 1'b0 : own_over) || count == 5'd31;
+      own_index       = (own_index + 1) % 64;
+      own_strobe      = 1'b1;
+      #100  own_clr   = 1'b1;
+      own_strobe      = 1'b0;
+      #100  own_clr   = 1'b0;
+      #300  own_gap   = 1'b0;
+      own_blank       = 1'b0;
+    end
+  endtask
+
+  // ---------------------------------------------------------------------------
+  // Segments from segments.txt: current in nA, frames and the noise sources
+  // on (shot 1, reset kT/C 2, comparator 4), one a line
+  // ---------------------------------------------------------------------------
+  integer plan, summary, stream, status, frames, index, mask;
   real    current_na;
   string  name;
 
   task automatic next_frame();
-    do @(posedge clk); while (!(sample_strobe && frame_start));
+    do @(posedge own_strobe); while (!own_frame_start);
   endtask
 
   initial begin
@@ -112,23 +168,27 @@ module model_tb;
     wait (cal_done);
     $fdisplay(summary, "trim_code %0d", trim);
     $fdisplay(summary, "cal_fail %0d", cal_fail);
+    fork
+      take_over();
+    join_none
+    wait (own_sequence);
 
     index = 0;
     while (!$feof(plan)) begin
-      status = $fscanf(plan, "%f %d\n", current_na, frames);
-      if (status != 2) break;
+      status = $fscanf(plan, "%f %d %d\n", current_na, frames, mask);
+      if (status != 3) break;
 
       // the new current starts a frame early, so the recorded frames see
       // it from their first sub-integration
       next_frame();
       pd = current_na * 1.0e-9;
+      channel.noise_mask = mask;
       next_frame();
       name = $sformatf("segment_%0d.txt", index);
       stream = $fopen(name, "w");
       for (int n = 0; n < frames * 64; n++) begin
-        if (n > 0)
-          do @(posedge clk); while (!sample_strobe);
-        $fdisplay(stream, "%0d %0d", sample, cal);
+        if (n > 0) @(posedge own_strobe);
+        $fdisplay(stream, "%0d 0 %0d", own_sample, own_over);
       end
       $fclose(stream);
       $fdisplay(summary, "segment %0d %f %s", index, current_na, name);

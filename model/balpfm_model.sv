@@ -13,6 +13,7 @@ module balpfm_model #(
   parameter real C_BIT3       = 39.3e-15,
   parameter real C_BIT4       = 78.6e-15,
   parameter real Q_SWITCH     = 0.0,         // C a count, switches and offset
+  parameter real Q_SWITCH_CAL = 0.0,         // C a count, through the replica path
   parameter real V_OFFSET     = 0.0,         // V, comparator, on top of vth
 
   // one-shot and comparator
@@ -26,12 +27,17 @@ module balpfm_model #(
   parameter real VT_DI1       = 37.0e-3,     // V, 200 nA to 1 uA
   parameter real VT_DI2       = 45.0e-3,     // V, 1 uA to 3 uA
   parameter real VT_DI3       = 55.0e-3,     // V, above 3 uA
+  parameter real VT_RDI       = 31.0e-3,     // V, replica injection NMOS, same pieces
+  parameter real VT_RDI1      = 37.0e-3,
+  parameter real VT_RDI2      = 45.0e-3,
+  parameter real VT_RDI3      = 55.0e-3,
 
   // calibration mirror
   parameter real MIRROR_RATIO = 0.1,
 
   // noise estimates
   parameter integer NOISE     = 0,
+  parameter integer NOISE_PARTS = 7,         // shot 1, reset kT/C 2, comparator 4
   parameter integer SEED      = 1,
   parameter real TEMP_K       = 300.15,
   parameter real V_COMP_NOISE = 0.0          // V rms at the comparator input, a trip
@@ -60,7 +66,6 @@ module balpfm_model #(
   real    q_pd;             // C parked on the photodiode (pd pulled low)
   real    q_pc;             // C parked on the calibration park node
   real    c_integ;          // F at the present code
-  real    v_plate [0:4];    // top plate of each trim bit while it is off
   real    t_last;           // s, time the state refers to
   real    t_fire;           // s, one-shot due to fire, NEVER if not armed
   real    t_release;        // s, end of the pulse in progress, NEVER if none
@@ -69,6 +74,7 @@ module balpfm_model #(
   logic   pulse;
   logic [4:0] code;
   integer seed;
+  integer noise_mask;       // sources on, set from NOISE and NOISE_PARTS, may be changed by a bench
 
   // inputs as they stood since t_last; the event loop wakes after a change
   real    pd_was, iref_was;
@@ -122,7 +128,15 @@ module balpfm_model #(
   localparam real J_2 = 1.0e-6;
   localparam real J_3 = 3.0e-6;
 
-  function automatic real piece_vt(input integer k);
+  // path 0 is the photodiode's injection NMOS, path 1 the replica's
+  function automatic real piece_vt(input integer path, input integer k);
+    if (path != 0)
+      case (k)
+        0: return VT_RDI;
+        1: return VT_RDI1;
+        2: return VT_RDI2;
+        default: return VT_RDI3;
+      endcase
     case (k)
       0: return VT_DI;
       1: return VT_DI1;
@@ -140,31 +154,43 @@ module balpfm_model #(
     endcase
   endfunction
 
-  real edge_u [0:3];
+  // Slopes and edges of both paths, tabled once, because the return below
+  // is evaluated several times for each crossing.
+  real edge_u [0:7];
+  real slope  [0:7];
+  real rest_i, rest_u;
+  integer rest_path;
 
   task automatic find_edges();
-    edge_u[0] = 0.0;
-    for (int n = 1; n < 4; n++)
-      edge_u[n] = edge_u[n - 1] + piece_vt(n - 1) * $ln(piece_j(n) / piece_j(n - 1));
+    for (int path = 0; path < 2; path++) begin
+      edge_u[4 * path] = 0.0;
+      for (int n = 0; n < 4; n++)
+        slope[4 * path + n] = piece_vt(path, n);
+      for (int n = 1; n < 4; n++)
+        edge_u[4 * path + n] = edge_u[4 * path + n - 1]
+                             + slope[4 * path + n - 1] * $ln(piece_j(n) / piece_j(n - 1));
+    end
+    rest_i    = -1.0;
+    rest_path = -1;
   endtask
 
-  function automatic real piece_u(input integer k);
-    return edge_u[k];
-  endfunction
-
-  function automatic integer piece_of(input real u);
+  function automatic integer piece_of(input integer path, input real u);
     for (int k = 3; k > 0; k--)
-      if (u >= piece_u(k)) return k;
+      if (u >= edge_u[4 * path + k]) return k;
     return 0;
   endfunction
 
-  // source level that carries current i
-  function automatic real level_of(input real i);
+  // source level that carries current i, kept for the last current asked
+  function automatic real level_of(input integer path, input real i);
     integer k;
+    if (i == rest_i && path == rest_path) return rest_u;
     k = 0;
     for (int n = 1; n < 4; n++)
       if (i >= piece_j(n)) k = n;
-    return piece_u(k) + piece_vt(k) * $ln(i / piece_j(k));
+    rest_i    = i;
+    rest_path = path;
+    rest_u    = edge_u[4 * path + k] + slope[4 * path + k] * $ln(i / piece_j(k));
+    return rest_u;
   endfunction
 
   // --------------------------------------------------------------------------
@@ -174,40 +200,57 @@ module balpfm_model #(
   // exp(-t / tau), tau = C VT_k / I, so the return is exponential in each
   // piece and is carried from piece to piece in closed form.
   // --------------------------------------------------------------------------
-  function automatic real parked_after(input real q0, input real i_src,
+  // Parked charge after t. The injection current at t is left in
+  // i_path_was, since Icarus gives functions no output arguments.
+  real i_path_was;
+
+  function automatic real return_after(input integer path, input real q0, input real i_src,
                                        input real c_node, input real t);
-    real u, u_rest, left, tau, a, y0, y, t_edge;
+    real u, u_rest, left, vt, tau, a, y0, y, t_edge, q;
     integer k;
+    i_path_was = i_src;
     if (i_src <= 0.0 || q0 <= 0.0) return q0 > 0.0 ? q0 : 0.0;
-    u_rest = level_of(i_src);
+    u_rest = level_of(path, i_src);
     u      = u_rest + q0 / c_node;
     left   = t;
-    k      = piece_of(u);
+    k      = piece_of(path, u);
     forever begin
-      tau = c_node * piece_vt(k) / i_src;
+      vt  = slope[4 * path + k];
+      tau = c_node * vt / i_src;
       a   = piece_j(k) / i_src;
-      y0  = $exp(-(u - piece_u(k)) / piece_vt(k));
+      y0  = $exp(-(u - edge_u[4 * path + k]) / vt);
       if (k > 0 && a > 1.0) begin
         // rest lies below this piece: time to its lower edge, where y = 1
         t_edge = tau * $ln((y0 - a) / (1.0 - a));
         if (t_edge < left) begin
           left -= t_edge;
-          u     = piece_u(k);
+          u     = edge_u[4 * path + k];
           k     = k - 1;
           continue;
         end
       end
       y = a + (y0 - a) * $exp(-left / tau);
-      u = piece_u(k) - piece_vt(k) * $ln(y);
+      u = edge_u[4 * path + k] - vt * $ln(y);
       break;
     end
-    return u > u_rest ? (u - u_rest) * c_node : 0.0;
+    q      = u > u_rest ? (u - u_rest) * c_node : 0.0;
+    i_path_was = q > 0.0 ? piece_j(k) / y : i_src;
+    return q;
+  endfunction
+
+  function automatic real parked_after(input integer path, input real q0, input real i_src,
+                                       input real c_node, input real t);
+    return return_after(path, q0, i_src, c_node, t);
   endfunction
 
   // charge into integ over t while the path is open
-  function automatic real delivered(input real q0, input real i_src,
+  function automatic real delivered(input integer path, input real q0, input real i_src,
                                     input real c_node, input real t);
-    return i_src * t + q0 - parked_after(q0, i_src, c_node, t);
+    return i_src * t + q0 - parked_after(path, q0, i_src, c_node, t);
+  endfunction
+
+  function automatic integer park_path();
+    return cal_was ? 1 : 0;
   endfunction
 
   function automatic real park_c();
@@ -219,41 +262,33 @@ module balpfm_model #(
   endfunction
 
   // --------------------------------------------------------------------------
-  // Time to the threshold from the present state. The delivered charge grows
-  // monotonically with time, so the root is bracketed from the start and
-  // found by false position with the Illinois step, to 1 ps.
+  // Time to the threshold from the present state. The delivered charge rises
+  // with time and its slope, the injection current, only falls as the parked
+  // charge drains, so Newton's method from t = 0 approaches the root from
+  // below without overshoot. It stops at 0.1 ps.
   // --------------------------------------------------------------------------
   function automatic real time_to_trip();
-    real i_src, need, q0, c_node, lo, hi, f_lo, f_hi, t, f;
-    integer side;
+    real i_src, need, q0, c_node, t, q, step;
+    integer path;
     i_src = source_current();
     need  = c_integ * (v_integ - v_trip);
     if (held() || armed || i_src <= 0.0) return NEVER;
     if (need <= 0.0) return 0.0;
     q0     = park_q();
     c_node = park_c();
-    lo     = 0.0;
-    f_lo   = -need;
-    hi     = need / i_src;
-    f_hi   = delivered(q0, i_src, c_node, hi) - need;
-    if (f_hi <= 0.0) return hi;
-    side   = 0;
-    for (int n = 0; n < 100 && hi - lo > 1.0e-12; n++) begin
-      t = (lo * f_hi - hi * f_lo) / (f_hi - f_lo);
-      f = delivered(q0, i_src, c_node, t) - need;
-      if (f < 0.0) begin
-        lo = t;
-        f_lo = f;
-        if (side == -1) f_hi = 0.5 * f_hi;
-        side = -1;
-      end else begin
-        hi = t;
-        f_hi = f;
-        if (side == 1) f_lo = 0.5 * f_lo;
-        side = 1;
-      end
+    path   = park_path();
+    if (q0 <= 0.0) return need / i_src;
+
+    // The root lies between (need - q0) / I, all parked charge returned at
+    // once, and need / I, none of it, so Newton starts from the first.
+    t = need > q0 ? (need - q0) / i_src : 0.0;
+    for (int n = 0; n < 60; n++) begin
+      q    = return_after(path, q0, i_src, c_node, t);
+      step = (need - (i_src * t + q0 - q)) / i_path_was;
+      t   += step;
+      if (step < 1.0e-12) break;
     end
-    return hi;
+    return t;
   endfunction
 
   // --------------------------------------------------------------------------
@@ -271,12 +306,12 @@ module balpfm_model #(
       else         q_pd += i_src * dt;
     end else begin
       q      = park_q();
-      charge = delivered(q, i_src, park_c(), dt);
-      if (NOISE != 0 && i_src > 0.0)
-        charge += gauss() * $sqrt(Q_ELECTRON * i_src * dt);
+      charge = delivered(park_path(), q, i_src, park_c(), dt);
+      if (noise_mask[0] && charge > 0.0)
+        charge += gauss() * $sqrt(Q_ELECTRON * charge);
       v_integ -= charge / c_integ;
-      if (cal_was) q_pc = parked_after(q, i_src, C_PC, dt);
-      else         q_pd = parked_after(q, i_src, C_PD, dt);
+      if (cal_was) q_pc = parked_after(1, q, i_src, C_PC, dt);
+      else         q_pd = parked_after(0, q, i_src, C_PD, dt);
     end
     if (init_was) v_integ = vrst;
 
@@ -288,7 +323,8 @@ module balpfm_model #(
   endtask
 
   // --------------------------------------------------------------------------
-  // Trim: a bit switched in shares charge with the plate it left behind
+  // Trim: an off plate is held at vrst, so a bit switched in shares that
+  // charge with integ, and a bit switched out takes its share away
   // --------------------------------------------------------------------------
   task automatic retrim(input logic [4:0] next);
     real charge, total;
@@ -296,12 +332,11 @@ module balpfm_model #(
     total  = c_integ;
     for (int k = 0; k < 5; k++) begin
       if (next[k] && !code[k]) begin
-        charge += bit_c(k) * v_plate[k];
+        charge += bit_c(k) * vrst;
         total  += bit_c(k);
       end else if (!next[k] && code[k]) begin
-        v_plate[k] = v_integ;
-        total     -= bit_c(k);
-        charge    -= bit_c(k) * v_integ;
+        charge -= bit_c(k) * v_integ;
+        total  -= bit_c(k);
       end
     end
     code    = next;
@@ -312,7 +347,7 @@ module balpfm_model #(
   function automatic real threshold();
     real v;
     v = vth + V_OFFSET;
-    if (NOISE != 0) v += gauss() * V_COMP_NOISE;
+    if (noise_mask[2]) v += gauss() * V_COMP_NOISE;
     return v;
   endfunction
 
@@ -339,8 +374,8 @@ module balpfm_model #(
       t_fire    = NEVER;
       pulse     = 1'b1;
       t_release = t + T_HOLD;
-      v_integ   = vrst + Q_SWITCH / c_integ;
-      if (NOISE != 0)
+      v_integ   = vrst + (cal_was ? Q_SWITCH_CAL : Q_SWITCH) / c_integ;
+      if (noise_mask[1])
         v_integ += gauss() * $sqrt(K_BOLTZMANN * TEMP_K / c_integ);
       v_trip = threshold();
       if (!clr && count != 5'd31) count = count + 5'd1;
@@ -378,11 +413,11 @@ module balpfm_model #(
   initial begin
     find_edges();
     seed      = SEED;
+    noise_mask = NOISE != 0 ? NOISE_PARTS : 0;
     code      = 5'd0;
     c_integ   = C_BASE;
     q_pd      = 0.0;
     q_pc      = 0.0;
-    for (int k = 0; k < 5; k++) v_plate[k] = 0.0;
     t_last    = 0.0;
     t_fire    = NEVER;
     t_release = NEVER;
