@@ -27,7 +27,7 @@ PYTHON_EXE  ?= python3
 # commit named by every record under runs/
 COMMIT      := $(shell git rev-parse HEAD)$(shell git diff --quiet HEAD -- . ':!runs' 2>/dev/null || echo ' with uncommitted changes')
 
-.PHONY: all netlists layout run test review crossings noise plots wireloads record calstep calibrate calibrate-record clean
+.PHONY: all netlists layout run test review crossings noise plots wireloads record calstep calibrate calibrate-record linearity clean
 
 all: netlists layout
 
@@ -170,6 +170,24 @@ noise: netlists
 	  SPICE_USERINIT_DIR=$(BUILD)/noise ngspice -b benches/dev_noise.sp 2>&1 \
 	    | grep -E '^(vb_v|out_v|input_uv|output_uv|resistor_uv|resistor_share_pct) '; } > runs/comparator_noise.txt
 	@cat runs/comparator_noise.txt
+
+# ----------------------------------------------------------------------------
+# Dense error of reading on the model at each corner, with the parameters
+# of the model bench's last nominal runs, recorded in runs/
+# ----------------------------------------------------------------------------
+LINEARITY_FROM := $(BUILD)/signoff/balpfm/spec/model
+
+linearity:
+	@for corner in tt ss_cold ff_hot; do \
+	  test -s $(LINEARITY_FROM)/$$corner/command.log || \
+	    { echo "linearity: no model run at $$corner in $(LINEARITY_FROM); run the model bench there first or set LINEARITY_FROM"; exit 1; }; \
+	done
+	@mkdir -p runs $(BUILD)/linearity
+	{ echo "# written by make linearity: python3 benches/linearity.py $(LINEARITY_FROM) (model, parameters of each corner's nominal model run)"; \
+	  echo "commit $(COMMIT)"; \
+	  python3 benches/linearity.py $(LINEARITY_FROM) $(BUILD)/linearity; } > $(BUILD)/linearity/record.txt
+	cp $(BUILD)/linearity/record.txt runs/linearity.txt
+	@tail -4 runs/linearity.txt
 
 # ----------------------------------------------------------------------------
 # Picture of the drawn core for the documents (committed with this rule)

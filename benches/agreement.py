@@ -8,7 +8,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from model import BLOCK_FIGURES, COUNT_FIGURES, ROOT, fail, need, parameters, spice
+from model import ROOT, block_runs, fail, parameters
 
 from balpfm.measure import falling_edges, mean_period, read_waveform
 
@@ -18,7 +18,7 @@ RESET_LEVEL_V = 0.9
 
 
 # The two core runs are the long part of this bench, so they run side by
-# side, one thread each, while the block runs go on.
+# side, one thread each, after the block runs, which take two threads too.
 def start_core(folder, header, netlist, current_na):
     lines = (ROOT / "benches" / "agreement_core.sp").read_text().splitlines()
     if ".param iph  = 20n" not in lines:
@@ -71,16 +71,13 @@ def main():
     temp_c = float(os.environ["SIGNOFF_TEMP"])
     seed = int(os.environ.get("SIGNOFF_SEED") or 1)
 
+    # the model's parameters come from the same block runs as the model bench
+    blocks, count = block_runs(folder, header, netlist)
+    params = parameters(blocks, count, temp_c, seed)
+
     cores = {current: start_core(folder / f"core_{current}n", header, netlist, current)
              for current in CURRENTS_NA}
     try:
-        # the model's parameters come from the same block runs as the model bench
-        blocks = spice("model_blocks.sp", folder / "blocks", header, netlist)
-        need(blocks, BLOCK_FIGURES, "model_blocks.sp")
-        count = spice("model_count.sp", folder / "count", header, netlist)
-        need(count, COUNT_FIGURES, "model_count.sp")
-        params = parameters(blocks, count, temp_c, seed)
-
         errors = []
         for current in CURRENTS_NA:
             measured = core_period(folder / f"core_{current}n", cores[current])
