@@ -47,7 +47,10 @@ BATCH           = 4
 STDERR_MAX_PCT  = 0.2
 
 # Noise: the total at 10 nA for the row, then each source alone and the
-# quantization pattern alone (no source) at 10 nA and two other currents
+# quantization pattern alone (no source) at 10 nA and two other currents.
+# The comparator's part is its .noise figure integrated from 1 kHz to 1 GHz,
+# an estimate, because ngspice has no periodic noise analysis. Each part
+# still holds the quantization pattern, so the parts do not add up.
 NOISE_NA        = 10
 NOISE_FRAMES    = 100
 NOISE_PART_NA   = [3.17, 10, 47.3]
