@@ -8,7 +8,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from model import ROOT, fail, need, parameters, spice
+from model import ROOT, block_runs, fail, parameters
 
 from balpfm.measure import falling_edges, mean_period, read_waveform
 
@@ -18,7 +18,7 @@ RESET_LEVEL_V = 0.9
 
 
 # The two core runs are the long part of this bench, so they run side by
-# side, one thread each, while the block runs go on.
+# side, one thread each, after the block runs, which take two threads too.
 def start_core(folder, header, netlist, current_na):
     lines = (ROOT / "benches" / "agreement_core.sp").read_text().splitlines()
     if ".param iph  = 20n" not in lines:
@@ -71,19 +71,13 @@ def main():
     temp_c = float(os.environ["SIGNOFF_TEMP"])
     seed = int(os.environ.get("SIGNOFF_SEED") or 1)
 
+    # the model's parameters come from the same block runs as the model bench
+    blocks, count = block_runs(folder, header, netlist)
+    params = parameters(blocks, count, temp_c, seed)
+
     cores = {current: start_core(folder / f"core_{current}n", header, netlist, current)
              for current in CURRENTS_NA}
     try:
-        # the model's parameters come from the same block runs as the model bench
-        blocks = spice("model_blocks.sp", folder / "blocks", header, netlist)
-        need(blocks, ["cap_code0_ff", "cap_code1_ff", "cap_code2_ff", "cap_code4_ff",
-                      "cap_code8_ff", "cap_code16_ff", "vt_di_mv", "vt_di1_mv", "vt_di2_mv",
-                      "vt_di3_mv", "mirror_ratio",
-                      "comp_noise_uv"], "model_blocks.sp")
-        count = spice("model_count.sp", folder / "count", header, netlist)
-        need(count, ["charge_50n_fc", "charge_200n_fc", "crossing_ns", "hold_ns"], "model_count.sp")
-        params = parameters(blocks, count, temp_c, seed)
-
         errors = []
         for current in CURRENTS_NA:
             measured = core_period(folder / f"core_{current}n", cores[current])
