@@ -67,12 +67,22 @@ Ccnt     cnt      0        10f
 * read, so 5 ns steps serve
 .option trtol=1 chgtol=1e-17
 
+* The default gmin of 1e-12 S puts about 1 pA on every junction, 0.09 % of
+* 2 nA in this core, so it is lowered as in the dark bench
+.option gmin=1e-15
+
 * ----------------------------------------------------------------------------
 * Each current runs from the init release; the window opens and closes where
 * integ falls through 0.9 V, so the residue on integ cancels and the charge
 * reaching integ is what the reset reference supplies. The charge leaving
 * the photodiode node through the injection NMOS is I x T plus the change
 * of the 2 pF node, so parked charge still on the way is counted.
+*
+* A crossing within 0.5 us of the end of a gap or of init is skipped. There
+* the step of charge sharing with the DI drain can carry integ through
+* 0.9 V while the drain is still up to 0.4 V low, and the charge that
+* refills it would count as photocharge (about 0.8 fC, 0.3 % of a window
+* at 2 nA).
 * ----------------------------------------------------------------------------
 .control
 let currents  = vector(4)
@@ -86,17 +96,23 @@ let windows[1] = 6
 let windows[2] = 16
 let windows[3] = 40
 let stops     = vector(4)
-let stops[0] = 180e-6
-let stops[1] = 60e-6
+let stops[0] = 300e-6
+let stops[1] = 80e-6
 let stops[2] = 40e-6
 let stops[3] = 40e-6
 let errors    = vector(4)
 let worst     = 0
+let complete  = 0
+
+* gap and init timing of the sources above
+let period    = 10e-6
+let gapstart  = 9e-6
+let quiet     = 1.501e-6
+let initquiet = 1.001e-6
 
 let k = 0
 while k < 4
   let current = currents[k]
-  let last = windows[k] + 1
   let stop = stops[k]
   alterparam iph = $&current
   reset
@@ -105,28 +121,70 @@ while k < 4
   alterparam vpd0 = $&vstart
   reset
   tran 5n $&stop
-  unlet ta tb qreset vpda vpdb
-  meas tran ta when v(xcore.integ)=0.9 fall=1
-  meas tran tb when v(xcore.integ)=0.9 fall=$&last
-  meas tran qreset integ i(vrst) from=$&ta to=$&tb
-  meas tran vpda find v(pd) at=$&ta
-  meas tran vpdb find v(pd) at=$&tb
-  let qpd = current*(tb - ta) + 2e-12*(vpdb - vpda)
-  let errors[k] = (-qreset/qpd - 1)*100
-  if abs(errors[k]) gt abs(worst)
-    let worst = errors[k]
+
+  * first quiet crossing, then the first quiet one a window later
+  let ta = -1
+  let tb = -1
+  let na = 0
+  let n = 1
+  let more = 1
+  while more
+    let tn = -1
+    meas tran tn when v(xcore.integ)=0.9 fall=$&n
+    if tn lt 0
+      let more = 0
+    else
+      let since = tn - gapstart - period*floor((tn - gapstart)/period)
+      if since gt quiet and tn gt initquiet
+        if ta lt 0
+          let ta = tn
+          let na = n
+        else
+          if n - na ge windows[k]
+            let tb = tn
+            let more = 0
+          end
+        end
+      end
+      let n = n + 1
+    end
+  end
+
+  * a failed meas keeps its old value, so each starts from one that is
+  * rejected
+  let qreset = 0
+  let vpda = -1
+  let vpdb = -1
+  if tb gt 0
+    meas tran qreset integ i(vrst) from=$&ta to=$&tb
+    meas tran vpda find v(pd) at=$&ta
+    meas tran vpdb find v(pd) at=$&tb
+  end
+  if qreset lt 0 and vpda gt 0 and vpdb gt 0
+    let qpd = current*(tb - ta) + 2e-12*(vpdb - vpda)
+    let errors[k] = (-qreset/qpd - 1)*100
+    if abs(errors[k]) gt abs(worst)
+      let worst = errors[k]
+    end
+    let complete = complete + 1
+  else
+    echo photocharge: no quiet window at $&current A
   end
 
   let k = k + 1
 end
 
-let photo_error_2na_pct  = errors[0]
-let photo_error_21na_pct = errors[1]
-let photo_error_64na_pct = errors[2]
-let photo_error_197na_pct = errors[3]
-let photo_range_pct = worst
-print photo_error_2na_pct photo_error_21na_pct photo_error_64na_pct photo_error_197na_pct
-print photo_range_pct
+* the figures are left out, so the row fails, unless every current had its
+* window
+if complete eq 4
+  let photo_error_2na_pct  = errors[0]
+  let photo_error_21na_pct = errors[1]
+  let photo_error_64na_pct = errors[2]
+  let photo_error_197na_pct = errors[3]
+  let photo_range_pct = worst
+  print photo_error_2na_pct photo_error_21na_pct photo_error_64na_pct photo_error_197na_pct
+  print photo_range_pct
+end
 .endc
 
 .end
