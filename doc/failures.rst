@@ -237,16 +237,33 @@ runs named are schematic runs of the channel or of one block.
 25. Photocharge gained at 2 nA at ss_cold
     The photocharge bench, which compares the charge that the reset
     reference returns to ``integ`` with the charge that leaves the
-    photodiode node between two equal levels of ``integ``, read +0.36 % at
-    2.17 nA at ss_cold, against -0.04 % at tt, -0.09 % at ff_hot and
-    within 0.04 % from 21.3 nA to 197 nA at every corner (``photocharge``,
-    extracted leaves). Charge is gained, not lost. The same deck with the
-    gap and blank sources held low read +0.07 %, so the gaps bring about
-    0.075 fC each. A hold switch of twice the width read +0.29 %, a 1 ns
-    maximum step +0.30 % and reltol 1e-4 +0.35 % (one-off runs of the
-    bench's deck at 2.17 nA, outside the configuration), so neither the
-    switch's channel charge alone nor the step control explains it. The
-    source is not separated and the row ``photo_charge_range`` stays open.
+    photodiode node between two falls of ``integ`` through 0.9 V, read
+    +0.36 % at 2.17 nA at ss_cold, against -0.04 % at tt, -0.09 % at
+    ff_hot and within 0.04 % from 21.3 nA to 197 nA at every corner
+    (``photocharge``, extracted leaves). The window opened 1.5 ns after the
+    hold switch closed at the end of a gap. At 2 nA the injection NMOS
+    draws the gap's photocharge mostly from its own drain, which falls
+    from 0.90 to 0.64 V in the gap while the photodiode node moves
+    0.17 mV. When the switch closes, charge sharing steps ``integ`` through
+    0.9 V while the drain is still about 0.1 V low. The window closed on a
+    settled crossing, so the 0.8 fC that refilled the drain, its junction
+    and its gate overlap was counted as photocharge. The fault was in the
+    bench, not the circuit. In one run, every window that opened at that
+    crossing carried the same 0.78 fC, and every other window read +0.066 %
+    at any length. At 5 nA and 10 nA a window that closed 1 ns after a gap
+    read -0.41 % and -0.14 %. The +0.066 % left over was ngspice's default
+    gmin of 1e-12 S across every junction, a net 1.4 pA out of ``integ``.
+    With gmin at 1e-15 S a settled window read +0.015 %, and the source
+    terminal of the injection NMOS matched I x T plus 2 pF times the change
+    of the node within 0.001 fC. One-off runs with the gaps held low, with
+    a hold switch of twice the width, with a 1 ns step and with reltol 1e-4
+    had read +0.07 %, +0.29 %, +0.30 % and +0.35 %; all but the first kept
+    the same first crossing, and the first had only the gmin part. The
+    bench now skips a crossing within 0.5 us after the end of a gap or of
+    init, lowers gmin to 1e-15 S as the dark bench does, and leaves its
+    figure out when a current finds no window.
+    ``benches/dev_photowindow.sp`` lists each crossing against the drain
+    state and the error of each window.
 
 26. Calibration mirror error split and its cure
     A development deck that samples mismatch on one device type at a time
