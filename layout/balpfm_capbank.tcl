@@ -8,6 +8,8 @@
 # trim lead, island and switch is drawn alike. The integ bus, the reset
 # switch and the trim switches run above the trim plates, each switch over
 # its own plate, and the trim inverters form a column at the right edge.
+# A row of NMOS holds above the gate tracks ties each off plate to vrst;
+# its drain reaches the plate's island by a metal3 riser.
 
 # ----------------------------------------------------------------------------
 # Plates and switches
@@ -17,14 +19,15 @@
 #   bit     side    switch
 set bank {
     main     9.97   4.00
-    4        5.93   1.00
-    3        4.12   0.50
-    2        2.79   0.42
-    1        1.805  0.42
+    4        6.585  1.00
+    3        4.56   0.50
+    2        3.07   0.42
+    1        1.95   0.42
     0        1.00   0.42
 }
 
 set switch_l    0.35
+set hold_w      0.42
 set inv_wp      0.84
 set inv_wn      0.42
 set inv_l       0.15
@@ -169,7 +172,12 @@ foreach bit {0 1 2 3 4} {
     set track($bit) $y
     set y [expr {$y + $pitch_track}]
 }
-set vrst_y $y
+
+# switch well tap under the last track, hold row above it, then vrst
+set ntap_y [expr {$y - $pitch_track + 0.53}]
+set well_top [expr {$ntap_y + 0.36}]
+set hold_y [expr {$well_top + 0.34 + 0.1}]
+set vrst_y [expr {$hold_y + $hold_w + 0.55}]
 
 # reset switch left of the bit 4 switch, drawn as two fingers of half its
 # width, which netgen merges back into the one device of the schematic
@@ -177,7 +185,7 @@ set rst_w  [expr {$sw(main) / 2}]
 set xr     [expr {$xs(4) - $half_sw - 0.3 - $off_sw - $half_sw}]
 set gate_r [expr {$switch_y + $rst_w + 0.32}]
 
-set height [expr {max($cap_y + $side(main) + 0.1 + $rail, $vrst_y + 0.7)}]
+set height [expr {max($cap_y + $side(main) + 0.1 + $rail, $vrst_y + 0.8)}]
 
 # inverter column at the right edge
 set xc     [expr {$right(0) + 0.3}]
@@ -287,8 +295,39 @@ foreach bit $trims {
 # switch well, tapped under the vdd rail
 set well_x1 [expr {$xr - $off_sw - $half_sw - 0.3}]
 set well_x2 [expr {$xs(0) + $half_sw + 0.3}]
-rect nwell $well_x1 [expr {$switch_y - 0.31}] $well_x2 $height
-tap n [expr {$well_x1 + 0.2}] [expr {$height - 0.55}] [expr {$well_x2 - 0.2}] [expr {$height - 0.19}]
+rect nwell $well_x1 [expr {$switch_y - 0.31}] $well_x2 $well_top
+
+# The tap strip runs on locali alone, so the gate risers cross it on metal1;
+# its left end climbs to the vdd rail.
+set tap_y1 [expr {$ntap_y - 0.18}]
+set tap_y2 [expr {$ntap_y + 0.18}]
+rect nsd [expr {$well_x1 + 0.2}] $tap_y1 [expr {$well_x2 - 0.2}] $tap_y2
+rect nsc [expr {$well_x1 + 0.32}] [expr {$ntap_y - 0.085}] [expr {$well_x2 - 0.32}] [expr {$ntap_y + 0.085}]
+rect locali [expr {$well_x1 + 0.24}] [expr {$ntap_y - 0.085}] [expr {$well_x2 - 0.24}] [expr {$ntap_y + 0.085}]
+set x_tap [expr {$well_x1 + 0.45}]
+rect mcon [expr {$x_tap - 0.085}] [expr {$ntap_y - 0.085}] [expr {$x_tap + 0.085}] [expr {$ntap_y + 0.085}]
+rect metal1 [expr {$x_tap - 0.145}] [expr {$ntap_y - 0.145}] [expr {$x_tap + 0.145}] $height
+
+# ----------------------------------------------------------------------------
+# Plate holds
+# ----------------------------------------------------------------------------
+# Each hold sits over its switch: gate on the switch's gate riser, source up
+# to vrst, drain on a metal3 riser down to the plate's island.
+foreach bit $trims {
+    device Mhold$bit sky130_fd_pr__nfet_01v8_lvt [expr {$xs($bit) - $half_sw}] \
+        [expr {$hold_y - 0.44}] w $hold_w l $switch_l topc 0 botc 1
+
+    rect metal1 [expr {$xs($bit) - 0.155}] $track($bit) [expr {$xs($bit) + 0.155}] [expr {$hold_y - 0.2}]
+
+    set x_source [expr {$xs($bit) - $off_sw}]
+    rect metal1 [expr {$x_source - 0.115}] $hold_y [expr {$x_source + 0.115}] $vrst_y
+    via1 $x_source $vrst_y
+
+    set y_drain [expr {$hold_y + $hold_w / 2}]
+    via1 $lead($bit) $y_drain
+    via2 $lead($bit) $y_drain
+    rect metal3 [expr {$lead($bit) - 0.165}] $island_y [expr {$lead($bit) + 0.165}] $y_drain
+}
 
 # ----------------------------------------------------------------------------
 # Trim inverters

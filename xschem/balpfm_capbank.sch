@@ -192,29 +192,65 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 480 -50 0 0 {name=Ctrim0 model=cap_mim_m3_1 W=
 C {devices/lab_wire.sym} 480 -110 0 1 {name=lt0 sig_type=std_logic lab=top0}
 C {devices/lab_pin.sym} 440 -170 0 0 {name=lsg0 sig_type=std_logic lab=gate0}
 C {devices/lab_pin.sym} 560 -170 0 1 {name=lsb0 sig_type=std_logic lab=vdd}
-T {1.0 um, capm minimum: 4.9 fF LSB with its switch} 450 60 0 0 0.2 0.2 {}
+T {1.0 um, capm minimum: 6.0 fF LSB with its switches} 450 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 720 -170 0 0 {name=Msw1 W=0.42 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=pfet_01v8_lvt}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 740 -50 0 0 {name=Ctrim1 model=cap_mim_m3_1 W=1.805 L=1.805 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 740 -50 0 0 {name=Ctrim1 model=cap_mim_m3_1 W=1.95 L=1.95 MF=1 spiceprefix=X}
 C {devices/lab_wire.sym} 740 -110 0 1 {name=lt1 sig_type=std_logic lab=top1}
 C {devices/lab_pin.sym} 700 -170 0 0 {name=lsg1 sig_type=std_logic lab=gate1}
 C {devices/lab_pin.sym} 820 -170 0 1 {name=lsb1 sig_type=std_logic lab=vdd}
 T {2 LSB less the switch} 710 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 980 -170 0 0 {name=Msw2 W=0.42 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=pfet_01v8_lvt}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 -50 0 0 {name=Ctrim2 model=cap_mim_m3_1 W=2.79 L=2.79 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 -50 0 0 {name=Ctrim2 model=cap_mim_m3_1 W=3.07 L=3.07 MF=1 spiceprefix=X}
 C {devices/lab_wire.sym} 1000 -110 0 1 {name=lt2 sig_type=std_logic lab=top2}
 C {devices/lab_pin.sym} 960 -170 0 0 {name=lsg2 sig_type=std_logic lab=gate2}
 C {devices/lab_pin.sym} 1080 -170 0 1 {name=lsb2 sig_type=std_logic lab=vdd}
 T {4 LSB less the switch} 970 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1240 -170 0 0 {name=Msw3 W=0.5 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=pfet_01v8_lvt}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1260 -50 0 0 {name=Ctrim3 model=cap_mim_m3_1 W=4.12 L=4.12 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1260 -50 0 0 {name=Ctrim3 model=cap_mim_m3_1 W=4.56 L=4.56 MF=1 spiceprefix=X}
 C {devices/lab_wire.sym} 1260 -110 0 1 {name=lt3 sig_type=std_logic lab=top3}
 C {devices/lab_pin.sym} 1220 -170 0 0 {name=lsg3 sig_type=std_logic lab=gate3}
 C {devices/lab_pin.sym} 1340 -170 0 1 {name=lsb3 sig_type=std_logic lab=vdd}
 T {8 LSB less the switch} 1230 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 -170 0 0 {name=Msw4 W=1 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=pfet_01v8_lvt}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1520 -50 0 0 {name=Ctrim4 model=cap_mim_m3_1 W=5.93 L=5.93 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1520 -50 0 0 {name=Ctrim4 model=cap_mim_m3_1 W=6.585 L=6.585 MF=1 spiceprefix=X}
 C {devices/lab_wire.sym} 1520 -110 0 1 {name=lt4 sig_type=std_logic lab=top4}
 C {devices/lab_pin.sym} 1480 -170 0 0 {name=lsg4 sig_type=std_logic lab=gate4}
 C {devices/lab_pin.sym} 1600 -170 0 1 {name=lsb4 sig_type=std_logic lab=vdd}
 T {16 LSB less the switch} 1490 60 0 0 0.2 0.2 {}
 T {LVT switches conduct at 0.75 V, tau under 3 ns} 460 -300 0 0 0.2 0.2 {}
+N 480 -110 600 -110 {lab=top0}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 580 -80 0 0 {name=Mhold0 W=0.42 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=nfet_01v8_lvt}
+C {devices/lab_pin.sym} 560 -80 0 0 {name=lhg0 sig_type=std_logic lab=gate0}
+N 600 -80 640 -80 {lab=vss}
+C {devices/lab_pin.sym} 640 -80 0 1 {name=lhb0 sig_type=std_logic lab=vss}
+N 600 -50 600 -30 {lab=vrst}
+C {devices/lab_pin.sym} 600 -30 0 1 {name=lhs0 sig_type=std_logic lab=vrst}
+N 740 -110 860 -110 {lab=top1}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 840 -80 0 0 {name=Mhold1 W=0.42 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=nfet_01v8_lvt}
+C {devices/lab_pin.sym} 820 -80 0 0 {name=lhg1 sig_type=std_logic lab=gate1}
+N 860 -80 900 -80 {lab=vss}
+C {devices/lab_pin.sym} 900 -80 0 1 {name=lhb1 sig_type=std_logic lab=vss}
+N 860 -50 860 -30 {lab=vrst}
+C {devices/lab_pin.sym} 860 -30 0 1 {name=lhs1 sig_type=std_logic lab=vrst}
+N 1000 -110 1120 -110 {lab=top2}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1100 -80 0 0 {name=Mhold2 W=0.42 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=nfet_01v8_lvt}
+C {devices/lab_pin.sym} 1080 -80 0 0 {name=lhg2 sig_type=std_logic lab=gate2}
+N 1120 -80 1160 -80 {lab=vss}
+C {devices/lab_pin.sym} 1160 -80 0 1 {name=lhb2 sig_type=std_logic lab=vss}
+N 1120 -50 1120 -30 {lab=vrst}
+C {devices/lab_pin.sym} 1120 -30 0 1 {name=lhs2 sig_type=std_logic lab=vrst}
+N 1260 -110 1380 -110 {lab=top3}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1360 -80 0 0 {name=Mhold3 W=0.42 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=nfet_01v8_lvt}
+C {devices/lab_pin.sym} 1340 -80 0 0 {name=lhg3 sig_type=std_logic lab=gate3}
+N 1380 -80 1420 -80 {lab=vss}
+C {devices/lab_pin.sym} 1420 -80 0 1 {name=lhb3 sig_type=std_logic lab=vss}
+N 1380 -50 1380 -30 {lab=vrst}
+C {devices/lab_pin.sym} 1380 -30 0 1 {name=lhs3 sig_type=std_logic lab=vrst}
+N 1520 -110 1640 -110 {lab=top4}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1620 -80 0 0 {name=Mhold4 W=0.42 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=nfet_01v8_lvt}
+C {devices/lab_pin.sym} 1600 -80 0 0 {name=lhg4 sig_type=std_logic lab=gate4}
+N 1640 -80 1680 -80 {lab=vss}
+C {devices/lab_pin.sym} 1680 -80 0 1 {name=lhb4 sig_type=std_logic lab=vss}
+N 1640 -50 1640 -30 {lab=vrst}
+C {devices/lab_pin.sym} 1640 -30 0 1 {name=lhs4 sig_type=std_logic lab=vrst}
+T {off plates held at vrst, gate at vss while the bit is on} 560 -20 0 0 0.2 0.2 {}
