@@ -52,9 +52,9 @@ xos      trip gap blank init vbp hold rst_b cnt vdd 0               balpfm_onesh
 xcal     iref pc vbp vdd 0                                          balpfm_calsrc
 xcount   cnt clr count0 count1 count2 count3 count4 vdd 0           balpfm_counter
 Vclr     clr      0        0
-cwinteg  integ    0        3.5f
-cwhold   hold     0        4.6f
-cwrst    rst_b    0        5.6f
+cwinteg  integ    0        3.7f
+cwhold   hold     0        4.8f
+cwrst    rst_b    0        5.5f
 cwtrip   trip     0        2.5f
 cwpc     pc       0        10.8f
 cwvbp    vbp      0        10f

@@ -15,9 +15,9 @@ xos      trip gap blank init vbp hold rst_b cnt vdd vss             balpfm_onesh
 
 * Wiring between the leaves, from the drawn core's extraction less each
 * leaf's own (make wireloads)
-cwinteg  integ  vss  3.5f
-cwhold   hold   vss  4.6f
-cwrst    rst_b  vss  5.6f
+cwinteg  integ  vss  3.7f
+cwhold   hold   vss  4.8f
+cwrst    rst_b  vss  5.5f
 cwtrip   trip   vss  2.5f
 cwpd     pd     vss  0.6f
 cwpc     pc     vss  0.8f
