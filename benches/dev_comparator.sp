@@ -4,7 +4,7 @@
 * Crossing delay, offset, load on inn and start-up
 * ==========================================================================
 * ss_cold and ff_hot take a copy of the ss or ff section with high or low passives
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include build/xschem/balpfm_comparator.spice
 
 .param vsup = 1.8
