@@ -54,7 +54,7 @@ xcount   cnt clr count0 count1 count2 count3 count4 vdd 0           balpfm_count
 Vclr     clr      0        0
 cwinteg  integ    0        3.7f
 cwhold   hold     0        4.8f
-cwrst    rst_b    0        5.5f
+cwrst    rst_b    0        5.6f
 cwtrip   trip     0        2.5f
 cwpc     pc       0        10.8f
 cwvbp    vbp      0        10f

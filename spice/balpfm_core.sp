@@ -17,7 +17,7 @@ xos      trip gap blank init vbp hold rst_b cnt vdd vss             balpfm_onesh
 * leaf's own (make wireloads)
 cwinteg  integ  vss  3.7f
 cwhold   hold   vss  4.8f
-cwrst    rst_b  vss  5.5f
+cwrst    rst_b  vss  5.6f
 cwtrip   trip   vss  2.5f
 cwpd     pd     vss  0.6f
 cwpc     pc     vss  0.8f
