@@ -177,7 +177,7 @@ set height  [expr {$yPt + 1.10}]
 # from the inn gate bars. The small devices face each other across it, so
 # that the second stage and inverter nets stay short.
 set yOut    [expr {$yNt + 0.62}]
-set yVb     [expr {$yNt + 1.08}]
+set yVb     [expr {$yNt + 0.96}]
 set ySmall  [expr {$yNt - 0.10}]        ;# small nmos diffusion tops
 set yNs     [expr {$ySmall - 0.21}]
 set yPs     [expr {$yPb + 0.40}]
@@ -307,10 +307,10 @@ set small {
     M15     nfet_01v8      c2      0.42  0.15
     M12     pfet_01v8      c3      0.84  0.15
     M13     nfet_01v8      c3      0.84  0.15
-    M9      pfet_01v8_lvt  c4      1.6   0.4
-    M11     nfet_01v8_lvt  c4      1.26  1
-    M8      pfet_01v8_lvt  c5      1.6   0.4
-    M10     nfet_01v8_lvt  c5      1.26  1
+    M11     pfet_01v8_lvt  c4      0.42  1
+    M9      nfet_01v8_lvt  c4      1.6   0.4
+    M10     pfet_01v8_lvt  c5      1.26  1
+    M8      nfet_01v8_lvt  c5      1.6   0.4
     M6      pfet_01v8_lvt  c6      0.8   1
     M5      nfet_01v8_lvt  c6      0.42  1.05
 }
@@ -326,8 +326,8 @@ foreach {dev model column w l} $small {
 }
 
 # supplies
-foreach dev {M16 M14 M12} {rail $dev right $height}
-foreach dev {M17 M15 M13 M11 M10} {rail $dev right $busHigh}
+foreach dev {M16 M14 M12 M11 M10} {rail $dev right $height}
+foreach dev {M17 M15 M13} {rail $dev right $busHigh}
 rail M6 left $height
 rail M5 left $busHigh
 
@@ -338,7 +338,7 @@ foreach {p n} {M16 M17 M14 M15 M12 M13} {
     gate $p [expr {$top + 0.03}]
 }
 set lines {}
-foreach {p n lc} {M16 M17 0.15 M14 M15 0.15 M12 M13 0.15 M9 M11 1} {
+foreach {p n lc} {M16 M17 0.15 M14 M15 0.15 M12 M13 0.15 M11 M9 1} {
     lappend lines [line $p left $lc [expr {$ySmall - 0.10}]]
     line $n left $lc $ySmall
 }
@@ -350,44 +350,17 @@ foreach {from to} [list $c1 $o4 $c2 $o3 $c3 $o2] {
 via1 $trip $yTrip
 rect metal2 [expr {$c1 - 0.68}] [expr {$yTrip - 0.16}] [expr {$c1 - 0.18}] $height
 
-# mirror: m2 from M8 down to M10, gates of M10 and M11 joined at their pads
-line M8 left 1 [expr {$ySmall - 0.10}]
-line M10 left 1 $ySmall
+# mirror: m2 from M10 down to M8, gates of M10 and M11 joined at their pads
+line M10 left 1 [expr {$ySmall - 0.10}]
+line M8 left 1 $ySmall
 lassign [pad M10] a b c d
 rect metal1 $c4 [expr {$b - 0.03}] $c5 [expr {$d + 0.03}]
 
-# Second-stage tail, turned on its side over the pair, so that the pmos row
-# keeps its width. Its outer stripes are vdd and its middle one s2.
-lassign [diff M9] x0 y0 x1 y1
-device M7 pfet_01v8_lvt [expr {$x0 + 0.04}] [expr {$y1 + 0.27}] turned \
-    w 1 l 1 nf 2 topc 1 botc 0
-
-# outer stripes to the rail of M12 and to the vdd rail
-lassign [diff M7] x0 y0 x1 y1
-set vddLow  [expr {$y0 + 0.145}]
-set s2Mid   [expr {($y0 + $y1) / 2.0}]
-set vddHigh [expr {$y1 - 0.145}]
-rect metal1 [expr {[stripe M12 right] - 0.115}] [expr {$vddLow - 0.115}] [expr {$x0 + 0.10}] [expr {$vddLow + 0.115}]
-rect metal1 $x0 [expr {$vddHigh - 0.115}] $x1 [expr {$height - 0.40}]
-
-# s2: pair sources on metal2, up from their midpoint across the vdd stripe
-set ySrc [expr {[lindex [diff M8] 3] - 0.30}]
-foreach dev {M9 M8} {via1 [stripe $dev right] $ySrc}
-m2h [stripe M9 right] [stripe M8 right] $ySrc
-set x [expr {([stripe M9 right] + [stripe M8 right]) / 2.0}]
-lassign [diff M7] tx0 ty0 tx1 ty1
-set x [expr {min(max($x, $tx0 + 0.30), $tx1 - 0.30)}]
-m2h [expr {min($x, [stripe M9 right])}] [expr {max($x, [stripe M8 right])}] $ySrc
-rect metal2 [expr {$x - 0.10}] $ySrc [expr {$x + 0.10}] $s2Mid
-via1 $x $s2Mid
-
 # vb and out gates onto their tracks
 gate M9 $yVb
-set xTail [gate M7 $yVb]
 gate M8 $yOut
-lassign [pad M5] a b c top
-gate M6 [expr {$top + 0.03}]
-foreach x [list $c4 $xTail $c6] {via1 $x $yVb}
+gate M5 $yVb
+foreach x [list $c4 $c6] {via1 $x $yVb}
 via1 $c5 $yOut
 m2h $c4 [stripe_p 7] $yVb
 m2h $c5 [stripe_p 5] $yOut
@@ -397,6 +370,63 @@ via1 [stripe M6 right] $yPs
 via1 [stripe M5 right] $yNs
 m2h [stripe M6 right] [stripe_p 8] $yPs
 m2h [stripe M5 right] [stripe_n 8] $yNs
+
+# ----------------------------------------------------------------------------
+# Second-stage tail and bias reference, below the small nmos
+# ----------------------------------------------------------------------------
+# Both take their gate from inp (vth), so their currents do not follow the
+# supply. The tail's drain sits under M9's source stripe, and the reference
+# runs along the free strip over the vss bus. Their gate contacts face down,
+# since long gates carry contacts the length of the gate.
+set s2Low [expr {$ySmall - 1.6 - 1.65}]
+device M7 nfet_01v8_lvt [expr {[stripe M9 right] - 0.145}] $s2Low w 0.42 l 2 nf 1 topc 0 botc 1
+device Mr nfet_01v8_lvt 3.50 [expr {$busHigh + 0.66}] w 0.42 l 5.5 nf 1 topc 0 botc 1
+
+# s2: M9 and M8 sources joined on metal2, M9's stripe down to the tail
+set ySource [expr {$ySmall - 1.25}]
+foreach dev {M9 M8} {via1 [stripe $dev right] $ySource}
+m2h [stripe M9 right] [stripe M8 right] $ySource
+lassign [diff M7] x0 y0 x1 y1
+lassign [diff M9] a b
+rect metal1 [expr {[stripe M9 right] - 0.115}] $y0 [expr {[stripe M9 right] + 0.115}] [expr {$b + 0.2}]
+
+# tail source to the vss bus on metal2, over the reference's gate contact;
+# the reference's source stripe lies under M5's rail
+set xTail [stripe M7 right]
+via1 $xTail [expr {($y0 + $y1) / 2.0}]
+rect metal2 [expr {$xTail - 0.13}] [expr {$busLow + 0.2}] [expr {$xTail + 0.13}] [expr {($y0 + $y1) / 2.0}]
+via1 $xTail [expr {$busLow + 0.2}]
+
+# gates onto the inp line
+foreach dev {M7 Mr} {
+    via1 [gate $dev $yInp] $yInp
+}
+
+# pb: reference drain up on metal1, across the channel on metal2 to the
+# diode right of M10, then over and down to the gate of M6
+lassign [diff Mr] x0 y0 x1 y1
+set xPb [stripe Mr left]
+set yJump [expr {$ySmall - 0.80}]
+rect metal1 [expr {$xPb - 0.115}] $y0 [expr {$xPb + 0.115}] [expr {$yJump + 0.16}]
+via1 $xPb $yJump
+
+# diode turned on its side between the rails of M10 and M6: top stripe
+# vdd, bottom stripe pb, joined to the gate contact on its right
+lassign [diff M10] x0 y0 x1 y1
+device Md pfet_01v8_lvt 7.62 [expr {$y1 + 0.44}] turned w 0.42 l 1.58 nf 1 topc 1 botc 0
+lassign [diff Md] x0 y0 x1 y1
+lassign [pad Md] a b c d
+set yPbTrack [expr {$y0 + 0.145}]
+rect metal1 $x0 [expr {$y1 - 0.26}] $x1 [expr {$height - 0.40}]
+rect metal1 $x0 [expr {$y0 + 0.03}] [expr {$c + 0.03}] [expr {$b + 0.03}]
+via1 [expr {($x0 + $x1) / 2.0}] $yPbTrack
+
+lassign [pad M6] a b c d
+set yGate6 [expr {($b + $d) / 2.0}]
+via1 $c6 $yGate6
+rect metal2 [expr {$xPb - 0.16}] [expr {$yJump - 0.13}] [expr {$xPb + 0.16}] [expr {$yPbTrack + 0.07}]
+m2h $xPb $c6 $yPbTrack
+rect metal2 [expr {$c6 - 0.16}] $yGate6 [expr {$c6 + 0.16}] [expr {$yPbTrack + 0.07}]
 
 # inp from the left edge
 via1 $xInp $yInp

@@ -35,9 +35,9 @@ N 440 -1030 440 -1100 {}
 N 440 -970 440 -930 {}
 N 220 -930 620 -930 {}
 C {lab_wire.sym} 500 -930 0 0 {name=l1 sig_type=std_logic lab=ps}
-C {lab_pin.sym} 400 -1000 0 0 {name=l2 sig_type=std_logic lab=vb}
+C {lab_pin.sym} 400 -1000 0 0 {name=l2 sig_type=std_logic lab=pb}
 N 440 -1000 440 -1030 {}
-T {P tail, short to keep vb load small} 560 -1010 0 0 0.2 0.2 {}
+T {P tail, three times Md} 560 -1010 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -860 0 0 {name=M3
 L=1.8
 W=17.8
@@ -146,7 +146,7 @@ N 440 -410 440 -470 {}
 N 440 -350 440 -200 {}
 C {lab_pin.sym} 400 -380 0 0 {name=l10 sig_type=std_logic lab=vb}
 N 440 -380 440 -350 {}
-T {N tail, about 6 uA idle at tt} 560 -390 0 0 0.2 0.2 {}
+T {N tail, self-biased from vb} 560 -390 0 0 0.2 0.2 {}
 T {Feedback resistor} 1000 -1240 0 0 0.3 0.3 {}
 T {440 kOhm in 16 bars of high_po: gain near 10} 1000 -1200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1040 -380 0 0 {name=R1
@@ -284,56 +284,8 @@ C {lab_pin.sym} 1040 -310 0 1 {name=l26 sig_type=std_logic lab=vb}
 N 1240 -350 1240 -310 {}
 C {lab_pin.sym} 1240 -310 0 1 {name=l27 sig_type=std_logic lab=out}
 T {Second stage} 1520 -1240 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1740 -1000 0 0 {name=M7
-L=1
-W=2
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
-spiceprefix=X
-}
-N 1760 -1030 1760 -1100 {}
-N 1760 -970 1760 -930 {}
-N 1580 -930 1880 -930 {}
-C {lab_wire.sym} 1820 -930 0 0 {name=l28 sig_type=std_logic lab=s2}
-C {lab_pin.sym} 1720 -1000 0 0 {name=l29 sig_type=std_logic lab=vb}
-N 1760 -1000 1760 -1030 {}
-T {tail from vb, sets the second stage current} 1880 -1010 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1560 -860 0 0 {name=M8
-L=0.4
-W=1.6
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
-spiceprefix=X
-}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1900 -860 0 1 {name=M9
-L=0.4
-W=1.6
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
-spiceprefix=X
-}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 -560 0 1 {name=M10
+T {NMOS pair with a PMOS mirror, so o2 reaches both rails} 1520 -1200 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1560 -860 0 0 {name=M10
 L=1
 W=1.26
 nf=1
@@ -344,12 +296,12 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
+model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1860 -560 0 0 {name=M11
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1900 -860 0 1 {name=M11
 L=1
-W=1.26
+W=0.42
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -358,33 +310,86 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
+model=pfet_01v8_lvt
 spiceprefix=X
 }
-N 1580 -890 1580 -930 {}
-N 1580 -830 1580 -710 {}
-N 1580 -710 1580 -590 {}
-N 1580 -530 1580 -200 {}
-N 1880 -890 1880 -930 {}
-N 1880 -830 1880 -710 {}
-N 1880 -710 1880 -590 {}
-N 1880 -530 1880 -200 {}
-C {lab_pin.sym} 1540 -860 0 0 {name=l30 sig_type=std_logic lab=out}
-C {lab_pin.sym} 1920 -860 0 1 {name=l31 sig_type=std_logic lab=vb}
+N 1580 -890 1580 -1100 {}
+N 1880 -890 1880 -1100 {}
 N 1580 -860 1680 -860 {}
 C {lab_pin.sym} 1680 -860 0 1 {name=l32 sig_type=std_logic lab=vdd}
 N 1880 -860 1780 -860 {}
 C {lab_pin.sym} 1780 -860 0 0 {name=l33 sig_type=std_logic lab=vdd}
-N 1580 -560 1580 -530 {}
-N 1880 -560 1880 -530 {}
-N 1620 -560 1840 -560 {}
-N 1580 -650 1660 -650 {}
-N 1660 -650 1660 -560 {}
-C {lab_wire.sym} 1580 -710 0 0 {name=l34 sig_type=std_logic lab=m2}
-T {short L for speed, area kept for offset} 1590 -820 0 0 0.2 0.2 {}
-T {matched to M8} 1870 -820 0 1 0.2 0.2 {}
-T {3 x W for a fast m2 pole} 1530 -520 0 1 0.2 0.2 {}
-T {matched to M10} 1930 -520 0 0 0.2 0.2 {}
+N 1540 -860 1540 -960 {}
+N 1540 -960 1920 -960 {}
+N 1920 -960 1920 -860 {}
+N 1540 -860 1540 -770 {}
+N 1540 -770 1580 -770 {}
+N 1580 -830 1580 -710 {}
+N 1580 -710 1580 -590 {}
+C {lab_wire.sym} 1580 -680 0 0 {name=l34 sig_type=std_logic lab=m2}
+N 1880 -830 1880 -710 {}
+N 1880 -710 1880 -590 {}
+T {M11 a third of M10: o2 falls as out nears vb} 1930 -820 0 0 0.2 0.2 {}
+T {1.26/1 for a fast m2 pole} 1400 -900 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1560 -560 0 0 {name=M8
+L=0.4
+W=1.6
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1900 -560 0 1 {name=M9
+L=0.4
+W=1.6
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 1540 -560 0 0 {name=l30 sig_type=std_logic lab=out}
+C {lab_pin.sym} 1920 -560 0 1 {name=l31 sig_type=std_logic lab=vb}
+N 1580 -560 1660 -560 {}
+C {lab_pin.sym} 1660 -560 0 1 {name=l36 sig_type=std_logic lab=vss}
+N 1880 -560 1800 -560 {}
+C {lab_pin.sym} 1800 -560 0 0 {name=l37 sig_type=std_logic lab=vss}
+N 1580 -530 1580 -480 {}
+N 1880 -530 1880 -480 {}
+N 1580 -480 1880 -480 {}
+C {lab_wire.sym} 1640 -480 0 0 {name=l28 sig_type=std_logic lab=s2}
+T {short L for speed, area kept for offset} 1600 -520 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1710 -420 0 0 {name=M7
+L=2
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+N 1730 -480 1730 -450 {}
+N 1730 -390 1730 -200 {}
+C {lab_pin.sym} 1690 -420 0 0 {name=l29 sig_type=std_logic lab=inp}
+N 1730 -420 1790 -420 {}
+C {lab_pin.sym} 1790 -420 0 1 {name=l38 sig_type=std_logic lab=vss}
+T {tail at vth: about 2 uA, whatever the supply} 1760 -380 0 0 0.2 0.2 {}
 T {Output inverters} 2060 -1240 0 0 0.3 0.3 {}
 N 1880 -710 2060 -710 {}
 C {lab_wire.sym} 1940 -710 0 0 {name=l35 sig_type=std_logic lab=o2}
@@ -507,3 +512,47 @@ N 2600 -560 2600 -530 {}
 N 2600 -710 2760 -710 {}
 T {twice N, balanced edges into 5 fF} 2610 -820 0 0 0.2 0.2 {}
 T {minimum} 2610 -520 0 0 0.2 0.2 {}
+T {Bias reference} -420 -1240 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -280 -1000 0 1 {name=Md
+L=1.58
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+N -300 -1030 -300 -1100 {}
+N -300 -1100 -160 -1100 {}
+N -300 -1000 -360 -1000 {}
+C {lab_pin.sym} -360 -1000 0 0 {name=l39 sig_type=std_logic lab=vdd}
+N -260 -1000 -260 -940 {}
+N -260 -940 -300 -940 {}
+N -300 -970 -300 -590 {}
+C {lab_wire.sym} -300 -760 0 0 {name=l40 sig_type=std_logic lab=pb}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -320 -560 0 0 {name=Mr
+L=5.5
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} -340 -560 0 0 {name=l41 sig_type=std_logic lab=inp}
+N -300 -560 -240 -560 {}
+C {lab_pin.sym} -240 -560 0 1 {name=l42 sig_type=std_logic lab=vss}
+N -300 -530 -300 -200 {}
+N -300 -200 -160 -200 {}
+T {0.55 uA with its gate at vth} -250 -520 0 0 0.2 0.2 {}
+T {diode for the P tail} -250 -1060 0 0 0.2 0.2 {}
