@@ -18,7 +18,7 @@
 # reset switch for the main plate), in um, main plate first.
 #   bit     side    switch
 set bank {
-    main     9.555  4.00
+    main     9.30   4.00
     4        6.585  1.00
     3        4.56   0.50
     2        3.07   0.42

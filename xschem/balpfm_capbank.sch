@@ -183,7 +183,7 @@ C {sky130_fd_pr/pfet_01v8.sym} -300 -340 0 0 {name=Minvp4 W=0.84 L=0.15 nf=1 mul
 C {sky130_fd_pr/nfet_01v8.sym} -300 -160 0 0 {name=Minvn4 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=nfet_01v8}
 C {devices/lab_pin.sym} -200 -270 0 1 {name=lg4 sig_type=std_logic lab=gate4}
 T {minimum inverters} -1140 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 140 -90 0 0 {name=Cmain model=cap_mim_m3_1 W=9.555 L=9.555 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 140 -90 0 0 {name=Cmain model=cap_mim_m3_1 W=9.3 L=9.3 MF=1 spiceprefix=X}
 T {centres the trim range between ss_cold and ff_hot} 100 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 260 -330 0 0 {name=Mrst W=4 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=pfet_01v8_lvt}
 T {settles 0.1 % of 0.3 V in 20 ns with 2 kOhm source} 380 -340 0 0 0.2 0.2 {}
