@@ -32,7 +32,7 @@ xdi      pd pc integ vbdi hold cal vdd 0                            balpfm_di
 xcap     integ vrst rst_b trim0 trim1 trim2 trim3 trim4 vdd 0       balpfm_capbank
 xcmp     vth integ trip vdd 0                                       balpfm_comparator
 Ctrip    trip     0        2.5f
-Cwire    integ    0        3.5f
+Cwire    integ    0        3.7f
 
 * 1 GOhm holds integ at mid-swing and is 0.04 % of its reactance at 1 MHz
 Vmid     mid      0        0.90
