@@ -15,12 +15,14 @@ Rref     iref     0        1G
 * ----------------------------------------------------------------------------
 * Two comparators, each with its own one-shot and bias: integ held at the
 * reset level through the reset reference's resistance, and integ floating
-* on its capacitance from 0 V
+* from 0 V on the capacitor bank, which the one-shot then resets
 * ----------------------------------------------------------------------------
 Vrst     vrst_s   0        1.05
 Rrst     vrst_s   integr   2k
 Cintegr  integr   0        400f
-Cintegf  integf   0        400f
+Rrstf    vrst_s   vrstf    2k
+xcapf    integf vrstf rstf 0 0 0 0 0 vdd 0                          balpfm_capbank
+cwintegf integf   0        3.7f
 
 Vcmpr    vdd      vdd_cmpr 0
 Vcmpf    vdd      vdd_cmpf 0
