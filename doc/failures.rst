@@ -293,3 +293,105 @@ runs named are schematic runs of the channel or of one block.
     in this stage, so ``mirror_ratio`` stays open at 0.44 %. The three
     recorded attempts are the wider devices of entry 15, the static sizing
     and the rotation frame of this entry.
+
+27. Gain point on a count plateau
+    With every noise source on, the model read 100 nA at tt at -0.0000 %
+    with a standard error of 0.0001 % (model bench, tt). 100 nA is 25
+    counts in three sub-integrations, and the burst after each gap pulls
+    the crossings into step with the gaps. Shot, kT/C and comparator noise
+    are too small to unlock it, and the calibration locks the same way.
+    The gain is now the mean error over five currents within 4 % of
+    100 nA (96.37, 98.23, 100.11, 101.97 and 103.79 nA), each printed with
+    its standard error, and the spread of the five is printed beside it.
+
+28. Error of reading on count plateaus
+    With 44 currents and noise on, the model at ss_cold read exactly
+    192.0 nA from 195.9 to 198.6 nA (-3.33 %), with further plateaus at
+    168, 171, 174 and 180 nA (model bench, parameters of the core before
+    the comparator's bias was bounded). The charge lost in the crossing
+    delay grows while parked charge returns after a gap, which locks the
+    counts to the gaps. On the extracted leaves at ss_cold the crossing
+    delay falls only from 15.4 ns at 0.5 mV/ns to 13.3 ns at 8 mV/ns, so
+    the model's fixed delay overstates the burst loss by at most about
+    14 % and the plateaus are the circuit's. Model runs over 28 currents
+    from 150 to 200 nA at ss_cold read -3.06 % as built, -2.94 % with a
+    14 ns delay, -1.91 % with 12 ns, -0.87 % with 8 ns, -2.10 % with the
+    parked charge returned 1.5 times slower and -1.96 % with it twice as
+    slow. The stretch of 3 % needs a crossing delay of at most about 12 ns
+    at ss_cold or a slower return. Neither was built, and
+    ``reading_error_stretch`` is printed as missed.
+
+29. Model sweep too slow
+    Under the 10 MHz logic clock the model took 0.2 s a frame at 2 nA and
+    0.44 s at 200 nA in Icarus, too slow for a 44-point sweep with noise.
+    After calibration the testbench now drives gap, blank, the read and the
+    clear itself with the logic's timing, which the logic bench checks on
+    the RTL, and Newton's method from the all-returned bound finds each
+    crossing in about four steps. A frame now takes 12 ms at 2 nA and
+    0.19 s at 200 nA.
+
+30. Injection slopes lost in the block deck
+    After the replica path's operating points were added to
+    ``model_blocks.sp``, ngspice reported ``vt_di_mv: no such variable``.
+    Vectors belong to the plot that made them, and the next operating
+    point made a new plot. The slopes are now copied into variables as
+    soon as they are computed.
+
+31. Count charge following the supply through the comparator
+    The ``supply`` bench at tt gave +2.04 % and -1.81 % at 1.62 V and
+    1.98 V against 1.8 V. Holding the trim plates left it at +2.06 % and
+    -1.89 %. With the comparator alone on a fixed 1.8 V it fell to +0.21 %
+    and -0.23 %, and with the one-shot alone on a fixed supply it was
+    -1.41 % and 0.0 %. The extracted comparator drew 29.9, 27.8 and
+    25.9 fC from ``inn`` across the swing at 1.62, 1.8 and 1.98 V, while
+    its switching level moved only 0.16 mV, because the self-biased levels
+    inside it follow the supply. The bounded bias of entry 32 gives
+    +0.83 % and -0.68 %.
+
+32. Bounding the comparator's current
+    Four designs were tried on the schematic of the comparator alone at
+    0.5 mV/ns, against idle currents of 5.7, 1.7 and 20.0 uA at tt,
+    ss_cold and ff_hot and crossings of 5.9, 7.8 and 4.5 ns. A series NMOS
+    limiter gated by ``vth`` under the N tail let ``vb`` rise to 1.47 V at
+    ff_hot, which starved the PMOS pair and left the first inverter at
+    22 uA (25.5 uA idle). The N tail gated by ``vth`` directly gave 4.5 and
+    2.3 uA at tt and ss_cold but 13.1 uA at ff_hot, with the crossing lost.
+    Both P tails mirrored from a reference gated by ``vth``, with the PMOS
+    second stage kept, bounded the output's high level near the tail node,
+    so the second stage never turned off and idled at 9.9 uA at ff_hot.
+    An NMOS-input second stage with its tail at ``vth`` and a 1:1 load
+    mirror bounded the current (4.7, 3.1 and 6.3 uA) but slowed the
+    crossing to 18.6 ns at ss_cold. The load mirror at a third brought it
+    to 6.8 ns, and this design was drawn. The first stage's N tail stays
+    biased from the amplifier's own ``vb`` node.
+
+33. Trim bank out of step after the plate holds
+    Each hold switch with its metal3 riser added about 1 fF to its bit
+    (``benches/dev_capbank.sp``, tt): 6.03, 10.88, 20.62, 40.24 and
+    79.49 fF, ratios 1.80, 3.42, 6.68 and 13.19. The step into bit 4 was
+    then 1.7 fF against a 6.0 fF LSB. The plates were resized from bit 0,
+    held at the 1.0 um minimum, to 1.95, 3.07, 4.56 and 6.585 um. The LSB
+    is now 6.03 fF at tt instead of 4.91 fF.
+
+34. Count charge at code 16 up after the holds and the new comparator
+    After entry 33 ``countcharge`` at tt gave 129.6 fC at code 16 instead
+    of 124.2 fC, because bit 4 grew by 17.8 fF, which would have put
+    ``function_tt`` near -7.7 %. The main plate went from 9.97 to
+    9.555 um. The bounded comparator then raised its input charge from
+    27.8 to 29.6 fC and ``supply`` gave 126.7 fC at 1.8 V, and the plate
+    went to 9.3 um for 123.8 fC.
+
+35. Long gate contacts in the comparator layout
+    The kit's generator draws the gate contact along the whole gate, 1.42 um
+    for L 1.58. A stripe or rail taken past such a contact failed metal1
+    spacing, and a ``vb`` via under M6's contact sat 0.13 um from it. Mr,
+    M7 and Md take their contacts on the side away from the stripes, M7's
+    source reaches ``vss`` on metal2, and ``vb`` was moved up.
+
+36. Start-up bench with integ floating and no reset
+    The first start-up bench with ``integ`` floating from 0 V had no
+    capacitor bank, so ``trip`` stayed high, the one-shot fired again and
+    again, and each pulse kicked the comparator's current out of its 10 %
+    band until the end of the run (50.8 us at tt, ``startup``). The
+    floating case now starts on the capacitor bank with its reset switch
+    driven by the one-shot, as in the channel, and settles within 0.6 us.
