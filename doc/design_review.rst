@@ -14,9 +14,13 @@ keep each finding with its severity, the fix that the design carries, and
 the test or run that covers it. A finding marked *not yet covered* belongs
 to a part that is not built; it stands in ``signoff/pending``.
 
-Figures quoted here come from ``signoff sim`` runs with the four drawn
-leaves of the core extracted and the calibration source and counter as
-schematics. Each names its bench and corner.
+Figures quoted in sections 2 to 4 come from ``signoff sim`` runs made
+when each finding was closed, with the four drawn leaves of the core
+extracted and the calibration source and counter as schematics, and they
+describe the design of that time. Section 5 changed the comparator and the
+capacitor bank, so the current figure of every row is the one in
+``runs/balpfm_table.md`` and ``runs/balpfm_core_table.md``, written by
+``make record`` after the last whole ``make test``.
 
 2. Findings of the first review
 ===============================
@@ -227,3 +231,136 @@ core, the model and the logic.
        100 nA from the bench, as the calibration source does.
      - ``trip`` of ``signoff/balpfm_core.toml`` at three corners:
        11.50 ns, 15.47 ns and 8.11 ns.
+
+5. Findings of the review of the landed design
+==============================================
+
+A review read the landed channel side by side (circuits and layout, the
+model with the logic and decimator, the sign-off and its records) and ran
+the model, the decimator and the transistors at points that CI does not
+use. The fourth table lists its findings, the repair, and the test or run
+that covers each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 9 25 32
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 16
+     - The error of reading was taken at eight round currents with noise
+       off, where the model locks into repeating count patterns, and
+       denser sweeps read worse than the row.
+     - serious
+     - The ``model`` bench takes the worst of 44 log-spaced currents from
+       2.0137 nA to 198.61 nA that are not round numbers, every noise
+       source on, with enough frames that each point's mean holds within
+       0.2 % (the bench fails otherwise). ``make linearity`` sweeps 300
+       currents at each corner.
+     - Rows ``reading_error`` and ``reading_error_stretch``;
+       ``runs/linearity.txt``. The stretch is missed at ss_cold because
+       the crossing loss locks the counts to the gaps (``doc/failures.rst``
+       entry 28).
+   * - 17
+     - The calibration current went through the photodiode's injection
+       model, so the replica path's mismatch never reached the gain
+       error, and the noiseless gain point sat on a plateau.
+     - serious
+     - The model carries the replica path's own injection slopes, park
+       capacitance and switch charge from each sample's block run. The
+       gain is the mean error over five currents within 4 % of 100 nA,
+       with noise on, since 100 nA itself stays locked with noise on
+       (entry 27).
+     - Row ``gain_error``, 8 samples a corner.
+   * - 18
+     - The calibration record was not written by its recipe, and the run
+       began before its logic was committed.
+     - serious
+     - Every recipe that writes under ``runs/`` puts the commit it ran
+       from in a line ``commit <hash>``, and the calibration was re-run
+       from a clean checkout of a commit.
+     - ``runs/calstep.txt``, ``runs/calibrate.txt``.
+   * - 19
+     - The start-up bench held ``integ`` from time zero and clamped a
+       negative time to zero.
+     - moderate
+     - The figure is the last time the comparator's current crosses a
+       10 % band around its final value, from 90 % of the supply, signed,
+       with ``integ`` held at the reset level and floating from 0 V on
+       the capacitor bank.
+     - Row ``startup``; ``runs/crossings.txt``.
+   * - 20
+     - The calibration mirror's ratio sigma is 0.44 % against 0.3 %.
+     - serious
+     - The measured split is even between the PMOS units and the NMOS
+       turnaround. A static sizing at twice the gate area reaches about
+       0.30 %; rotation of the output unit and the turnaround, averaged
+       over a frame, gave 0.006 % in a development frame and is the
+       topology taken for the drawn calibration source. It is not built.
+     - Row ``mirror_ratio``, open in ``signoff/pending``;
+       ``doc/failures.rst`` entries 15 and 26.
+   * - 21
+     - The self-biased comparator's current follows the supply (47 uW
+       for the channel at ff_hot), and the count charge moved 3.9 %
+       across the supply range.
+     - moderate
+     - The comparator's P tail is fed from a reference gated by ``vth``
+       and its second stage is an NMOS pair with its tail at ``vth``; the
+       N tail stays biased from the amplifier's own ``vb`` node.
+     - Rows ``power_max`` and ``gain_supply`` (``supply`` bench).
+   * - 22
+     - Off trim plates floated and shared up to about 60 fC with
+       ``integ`` at a bit's turn-on.
+     - moderate
+     - Each off plate is held at ``vrst`` by an NMOS switch driven from
+       its bit, and the model shares the held plate's charge when a bit
+       turns on.
+     - ``countcharge`` (row ``trim_range``); ``logic``, whose search runs
+       around the model with held plates.
+   * - 23
+     - ``photo_charge`` was measured at 100 nA only.
+     - moderate
+     - The ``photocharge`` bench compares the charge the reset reference
+       returns with the charge leaving the photodiode node at 2.17, 21.3,
+       63.7 and 197 nA. Its first form read +0.36 % at 2 nA at ss_cold
+       from a window that opened on the drain's refill after a gap, a
+       fault of the bench (entry 25).
+     - Row ``photo_charge_range``, every corner.
+   * - 24
+     - The decimator accepted an empty stream, and a saturated count
+       passed as a valid reading.
+     - moderate
+     - An empty stream raises an error, and ``over_range`` travels in the
+       stream so that a reading whose frames hold 31 is invalid.
+     - ``tests/test_decimator.py`` and ``tests/test_measure.py``.
+   * - 25
+     - The reset test checked outputs at 16 instants.
+     - minor
+     - Every output is checked 1 ns after every clock edge and every
+       change of ``rst_n``, during reset and after it, about 249,000
+       checks.
+     - Row ``logic_reset``.
+   * - 26
+     - Datasheet figures came from no committed record, and the README
+       spoke of a release while a binding row was open.
+     - minor
+     - ``make record`` keeps every configuration's table and values, and
+       the documents quote only recorded figures.
+     - ``runs/balpfm_table.md``, ``runs/balpfm_core_table.md``,
+       ``runs/balpfm_values.csv``, ``runs/balpfm_core_values.csv``.
+   * - 27
+     - Once the calibration source is drawn, the circuit faults patched
+       into its schematic reach no simulation.
+     - serious, for the drawing stage
+     - Not yet covered: the faults move with the drawing of the
+       calibration source.
+     - Listed as ``channel_drawing`` in ``signoff/pending``.
+
+The review also found that ``flow/flow.sh`` did not look at unconstrained
+paths. The timing script now counts unconstrained endpoints at both
+corners and the flow fails when any is found; the count is printed as
+``unconstrained_endpoints``.
+
