@@ -1,27 +1,31 @@
 # balpfm
 
-balpfm is a received-power monitor for the photodiode of an optical-link
-receiver on SKY130. It is a pulse-frequency-modulation current-to-digital
-converter: the photocurrent is drawn through a direct-injection NMOS out of
-an integration node of about 400 fF, which is reset to `vrst` each time it
-falls to `vth`, so each reset is one count of 120 fC. A frame of 640 us holds
-64 sub-integrations of 9 us, each followed by a 1 us gap in which a hold
-switch parks the photocurrent on the photodiode and the 5-bit count is read
-and cleared. The integration node is never reset between sub-integrations,
-so the residue of each one carries into the next and the quantization error
-is shaped to first order (over-integration with residue retention, after
+balpfm is a received-power monitor IP for the photodiode of an
+optical-link receiver on SKY130. It is a pulse-frequency-modulation
+current-to-digital converter that reads 2 nA to 200 nA at a 1.5625 kHz
+frame rate and trims its own gain at power-up. The photocurrent is drawn
+through a direct-injection NMOS out of an integration node of about
+400 fF, which is reset to `vrst` each time it falls to `vth`, so each reset
+is one count of 120 fC. A frame of 640 us holds 64 sub-integrations of
+9 us, each followed by a 1 us gap in which a hold switch parks the
+photocurrent on the photodiode and the 5-bit count is read and cleared.
+The integration node is never reset between sub-integrations, so the
+residue of each one carries into the next and the quantization error is
+shaped to first order (over-integration with residue retention, after
 S. Abbasi et al., "A Novel Approach to Noise Shaping in Digital Pixels for
-Infrared Imagers using Over-Integration", section II). A 5-bit trim of the
-integration capacitance is set at power-up against 100 nA taken from a 1 uA
-reference through a calibration replica of the input path.
+Infrared Imagers using Over-Integration", section II). A sinc2 decimator
+combines the counts into one reading a frame. At power-up a
+successive-approximation search sets a 5-bit trim of the integration
+capacitance against 100 nA taken from a 1 uA reference through a
+calibration replica of the input path.
 
-This release holds the whole channel on transistors with its core drawn,
-the logic that sequences and trims it, its real-number model and the
-decimator. The direct-injection path, the capacitor bank, the comparator and
-the one-shot are laid out in Magic, checked and extracted, and every
-transistor bench simulates their extracted netlists; the calibration source
-and the counter are schematics. The measured results over corners are in
-the datasheet, `doc/datasheet.rst`.
+The channel is at transistor level. The direct-injection path, the
+capacitor bank, the comparator and the one-shot are drawn in Magic,
+checked and extracted, and every transistor bench simulates their
+extraction; the calibration source and the counter are still schematics.
+Rows of the specification that are open stand in `signoff/pending`, so the
+channel is not released: `signoff run` ends in `SIGNOFF OPEN` for the
+channel's configuration.
 
 ## 1. Block diagram
 
@@ -53,7 +57,26 @@ are xschem schematics in `xschem/`, except the counter, which is a SPICE
 subcircuit of sky130_fd_sc_hd cells in `spice/balpfm_counter.sp`. The four
 leaves of the core are drawn in Magic by the scripts in `layout/`.
 
-## 2. Ports
+## 2. Results
+
+The table gives each row of the specification over the three corners
+(tt 1.8 V 27 C, ss 1.62 V 0 C with high passives, ff 1.98 V 70 C with low
+passives). Every figure comes from one whole `make test` at commit
+@COMMIT@, kept by `make record` in `runs/balpfm_table.md`,
+`runs/balpfm_values.csv` and `runs/balpfm_core_table.md`. "Extracted" means
+the four drawn leaves simulated from their extraction with the calibration
+source and counter as schematics; "model" means the real-number model with
+parameters from block runs of those same netlists at the corner.
+
+@TABLE@
+
+`reading_error_stretch` (3 %) is printed as missed and gates nothing; the
+cause and the cures tried are in `doc/failures.rst`, entry 28. The open
+items are listed in `signoff/pending`: the calibration mirror's ratio
+sigma (row `mirror_ratio`, @MIRROR@ against 0.3 %), the start-up
+calibration's CPU time, the undrawn channel, and plan budgets kept in view.
+
+## 3. Ports
 
 The channel's ports are listed below.
 
@@ -73,7 +96,7 @@ The channel's ports are listed below.
 | `count0` .. `count4` | output | counts of the sub-integration, read 500 ns into the gap |
 | `vdd`, `vss` | supply | 1.8 V (1.62 to 1.98 V) |
 
-## 3. Layout
+## 4. Layout
 
 The core is drawn in Magic from the kit's device generators, one Tcl script a
 leaf and one that places and wires the leaves (`layout/balpfm_core.tcl`).
@@ -86,17 +109,18 @@ space left of the comparator and `rst_b` passes right of it, so neither runs
 near `integ`. Supplies leave the leaves' metal1 rails for two metal3 straps
 on the left.
 
-The leaves are listed below with the matching that each carries.
+The leaves are listed below with the matching that each carries. The sizes
+are the bounding boxes of the layouts that `make` builds.
 
 | Leaf | Size (um) | Matching |
 |---|---|---|
 | `balpfm_di` | 12.74 x 14.08 | direct-injection NMOS, hold switch and dump each above its replica, same orientation and surroundings |
-| `balpfm_capbank` | 39.28 x 12.72 | main plate and trim plates in one row at equal spacing; plates painted from the MIM layers, bit 0 at the 1.0 um minimum |
-| `balpfm_comparator` | 34.09 x 28.85 | both input pairs ABBA in 2-finger units with end dummies; 16 high-poly bars with a dummy bar at each end |
+| `balpfm_capbank` | 40.12 x 15.38 | main plate and trim plates in one row at equal spacing; plates painted from the MIM layers, bit 0 at the 1.0 um minimum; each plate's hold switch to `vrst` above its own switch |
+| `balpfm_comparator` | 34.09 x 28.85 | both input pairs ABBA in 2-finger units with end dummies; 16 high-poly bars with a dummy bar at each end; the bias reference gated by `vth` beside the P tail |
 | `balpfm_oneshot` | 53.97 x 8.50 | none; `vbp` kept between quiet nets |
 
-The core measures 3,506 um2 (row `core_area`, bounding box, extracted layout)
-and is shown below. The picture is made by `make plots`.
+The core measures @AREA@ um2 (row `core_area`, bounding box of the drawn
+core, `runs/balpfm_core_table.md`) and is shown below. The picture is made by `make plots`.
 
 ![balpfm_core](doc/balpfm_core.png)
 
@@ -105,10 +129,10 @@ KLayout deck and Magic's full rules, matches it against the leaves' LVS
 netlists and `spice/balpfm_core.sp` with netgen, and simulates its
 extraction in `benches/core_trip.sp`. The wiring between the leaves, taken
 from that extraction by `make wireloads`, is the set of loads in
-`spice/balpfm_core.sp` and in the `trip` bench (integ 3.5 fF, hold 4.6 fF,
+`spice/balpfm_core.sp` and in the `trip` bench (integ 3.7 fF, hold 4.8 fF,
 rst_b 5.6 fF, trip 2.5 fF).
 
-## 4. Model, logic and decimator
+## 5. Model, logic and decimator
 
 `model/balpfm_model.sv` is a real-number SystemVerilog model of the channel
 with the ports of `balpfm` and the photocurrent as a real input. It runs
@@ -121,15 +145,27 @@ and the comparator's `.noise` figure as a threshold that moves from one
 crossing to the next can be switched on; the last two are estimates.
 
 The `model` bench (`benches/model.py`) takes every parameter from block
-simulations of the same netlists at the run's corner and mismatch seed:
-the capacitance on `integ` at codes 0, 1, 2, 4, 8 and 16 (`.ac`), the count
-charge at 50 nA and 200 nA, from which the crossing delay and the charge of
-the switches follow, the injection NMOS's slopes from 20 nA to 10 uA, the
-calibration mirror's ratio and the comparator's noise
-(`benches/model_blocks.sp`, `benches/model_count.sp`). It then runs the
-model under the trim logic in Icarus and the readings through the
-decimator. The `agreement` bench compares the model's mean trip period with
-the extracted core's at 20 nA and 150 nA.
+simulations of the same netlists at the run's corner and mismatch seed
+(`benches/model_blocks.sp`, `benches/model_count.sp`): the capacitance on
+`integ` at codes 0, 1, 2, 4, 8 and 16 (`.ac`), the count charge at 50 nA
+and 200 nA through the photodiode path and through the calibration
+replica, from which the crossing delay and each path's switch charge
+follow, the slopes of the injection NMOS and of its replica from 20 nA to
+10 uA, the park capacitance, the calibration mirror's ratio and the
+comparator's noise. Off trim plates sit at `vrst` and share their charge
+with `integ` when a bit turns on. The model then calibrates under the trim
+logic in Icarus with every noise source on and reads:
+
+| Figure | How it is taken |
+|---|---|
+| `gain_error_pct` | mean error at 96.37, 98.23, 100.11, 101.97 and 103.79 nA after trim, because 100 nA itself stays on a count plateau with noise on |
+| `reading_error_pct` | worst error at 44 log-spaced currents from 2.0137 nA to 198.61 nA, each point's mean held within 0.2 % or the bench fails |
+| `noise_pa` | rms of the readings at 10 nA, every source on |
+| `noise_*_pa` | the noise with one source on at a time (shot, kT/C, comparator, none), at 3.17, 10 and 47.3 nA; the comparator's part is integrated from 1 kHz to 1 GHz in `.noise` and is an estimate, and every part holds the quantization pattern |
+
+`make linearity` runs 300 currents at each corner through the model with
+the parameters of the last model run. The `agreement` bench compares the
+model's mean trip period with the extracted core's at 20 nA and 150 nA.
 
 `rtl/` holds the synthesisable logic: `balpfm_sequencer` (gap, blank, read,
 clear, frames, `init`, valid flag), `balpfm_trim` (the successive
@@ -144,41 +180,49 @@ decimator of length 64 (`decimator.py`) and the reading, valid flag, error,
 noise and trip-period measurements that the benches use (`measure.py`).
 Its tests are in `tests/` and run under pytest.
 
-## 5. Mismatch, start-up and stability
+## 6. Mismatch, start-up and stability
 
 Mismatch is sampled at tt with fixed seeds, 100 samples a row. The
 comparator's offset (the `integ` level at which `trip` rises, against `vth`)
-has a sigma of 1.74 mV (row `comparator_offset`, at most 2 mV). The
-calibration mirror's ratio has a sigma of 0.44 % against the plan's 0.3 %
-(row `mirror_ratio`); it is not met and stands in `signoff/pending` with the
-attempts in `doc/failures.rst`. The `trim_range` row takes its allowances
-from these two sigmas, 3 sigma each.
+is the row `comparator_offset`, at most 2 mV sigma. The calibration
+mirror's ratio (row `mirror_ratio`) is not met. Its error splits evenly
+between the PMOS units and the NMOS turnaround, and rotating the output
+unit and the turnaround in the gaps took it to 0.006 % in a development
+frame (`benches/dev_calsrc_rotation.sp`). Rotation is the topology taken
+for the drawn calibration source and is not built yet. The `trim_range`
+row takes its allowances from the two sigmas, 3 sigma each.
 
-The comparator is the one self-biased block; its start-up is the `startup`
-row. The calibration sink and the one-shot's bias `vbp` are fed from `iref`
-and have no zero-current state; `biasstart` shows them settling after the
-supply ramp. The channel contains no feedback amplifier, so no stability
-row applies.
+The comparator's first-stage N tail is biased from its own `vb` node; its
+P tail and its second stage take their current from a reference gated by
+`vth`, which bounds the current at every supply. Its start-up is the
+`startup` row: the last exit of its supply current from a 10 % band after
+the supply reaches 90 %, with `integ` held at the reset level and floating
+from 0 V. The calibration sink and the one-shot's bias `vbp` are fed from
+`iref` and have no zero-current state; `biasstart` shows them settling
+after the supply ramp. The channel contains no feedback amplifier, so no
+stability row applies.
 
 The comparator's noise at its switching point comes from `.noise` on its
-schematic at tt (`make noise`, recorded in `runs/comparator_noise.txt`):
-546 uV rms referred to `inn` from 1 kHz to 1 GHz, of which the
-high-poly resistor makes 3.7 % of the output power. ngspice has no
-periodic noise analysis, so this is an estimate.
+schematic at tt (`make noise`, `runs/comparator_noise.txt`): 459 uV
+rms referred to `inn` from 1 kHz to 1 GHz, of which the high-poly resistor
+makes 9.0 % of the output power. ngspice has no periodic noise
+analysis, so this is an estimate.
 
-## 6. Runs outside CI
+## 7. Runs outside CI
 
 These runs are too long for CI and are recorded in `runs/`, failures too.
+Each record names the commit it ran from.
 
 | Target | What it runs | Record |
 |---|---|---|
-| `make review` | `calcharge` (calibration replica charge against 8.0 pC) and `gaprace` (counts read against reset pulses when the decision races the read and clear at 2 nA), both at tt | `runs/review_tt.txt`: calibration charge +0.106 %, no count slip in the gap race |
-| `make crossings` | the shortest bench of each block at ss 1.62 V 0 C with typical passives, ff 1.62 V 70 C, ss with low passives and ff 1.98 V with high passives | `runs/crossings.txt`: every row that holds at every corner is met at all four; the two rows set at tt alone (`function_tt`, `power`) are reported there as missed, up to -9.4 % and 46.7 uW, which gives `signoff sim` its exit 1 in the record |
+| `make linearity` | 300 currents from 2 nA to 200 nA at each corner through the model, noise on | `runs/linearity.txt`: @LIN@ |
+| `make crossings` | the shortest bench of each block at ss 1.62 V 0 C with typical passives, ff 1.62 V 70 C, ss with low passives and ff 1.98 V with high passives | `runs/crossings.txt`: @CROSS@ |
 | `make noise` | the comparator's `.noise` | `runs/comparator_noise.txt` |
-| `make calibrate` | the whole start-up calibration on transistors at tt, with the logic in d_cosim | `runs/calibrate.txt`: code 13, `cal_fail` low, 14,599 s of ngspice CPU against the 2 hours aimed at (open in `signoff/pending`) |
-| `make record` | copies the table of the last `make test`, the time of each bench and phase and the model's nominal run at each corner | `runs/signoff_table.md`, `runs/ci_times.txt` (the faults phase of the top configuration took 320 s), `runs/model_tt.txt`, `runs/model_ss_cold.txt`, `runs/model_ff_hot.txt` |
+| `make calstep` | counts read against reset pulses at the calibration's maximum step, 20, 100 and 200 nA | `runs/calstep.txt`: no count lost or added from 5 ns to 50 ns |
+| `make calibrate` | the whole start-up calibration on transistors at tt, with the logic in d_cosim | `runs/calibrate.txt`: @CAL@ |
+| `make record` | copies every configuration's table and values after `make test`, the time of each bench and phase, and the model's nominal run at each corner | `runs/balpfm_table.md`, `runs/balpfm_values.csv`, `runs/balpfm_core_table.md`, `runs/balpfm_core_values.csv`, `runs/ci_times.txt`, `runs/model_tt.txt`, `runs/model_ss_cold.txt`, `runs/model_ff_hot.txt` |
 
-## 7. Use
+## 8. Use
 
 The main commands are:
 
@@ -188,7 +232,7 @@ The main commands are:
 
 `make wireloads` prints the wiring between the leaves from the core's
 extraction, and `make plots` draws the core's picture and the datasheet's
-transfer curve (it needs matplotlib). The block benches
+transfer and error curves from `runs/linearity.txt` (it needs matplotlib). The block benches
 `benches/dev_*.sp` are run by hand from the project root.
 
 The project needs these tools on the path: ngspice, xschem, Magic, netgen,
@@ -198,10 +242,12 @@ command `signoff`, with the SKY130 PDK under `$PDK_ROOT`. `.ci/run` installs
 pytest and runs `make test`. `signoff` judges every figure against the
 locked limits in `signoff/balpfm.limits.toml` and
 `signoff/balpfm_core.limits.toml`; the project writes no checks of its own.
+`signoff/balpfm_channel.limits.toml` is the locked copy for the drawn
+channel, which has no configuration yet.
 Only a last line of `SIGNOFF PASS` is signed off. While items stand in
 `signoff/pending` the verdict is `SIGNOFF OPEN`.
 
-## 8. Documents
+## 9. Documents
 
 - `doc/datasheet.rst`: the datasheet, with the results over corners.
 - `doc/design_review.rst`: the findings of the plan's reviews, their fixes and the runs that cover them.
