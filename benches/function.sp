@@ -95,13 +95,15 @@ foreach k 3 4 5 6 7 8 9 10
 end
 
 * reset pulses over the same eight sub-integrations, counted edge by edge,
-* since a pulse released at the end of a gap is shorter than the rest
+* since a pulse released at the end of a gap is shorter than the rest. The
+* mean times the length can land a rounding error off the integer, so it is
+* rounded.
 let high    = v(resetting) gt 0.5
 let npts    = length(high)
 let rising  = (high[1,npts-1] - high[0,npts-2]) gt 0.5
 let later   = time[1,npts-1]
 let inside  = (later gt 19.5e-6)*(later lt 99.5e-6)
-let resets  = mean(rising*inside)*(npts - 1)
+let resets  = floor(mean(rising*inside)*(npts - 1) + 0.5)
 let lost_counts = resets - counts
 
 * residue at mid-gap before and after the eight measured sub-integrations
