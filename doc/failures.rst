@@ -395,3 +395,24 @@ runs named are schematic runs of the channel or of one block.
     band until the end of the run (50.8 us at tt, ``startup``). The
     floating case now starts on the capacitor bank with its reset switch
     driven by the one-shot, as in the channel, and settles within 0.6 us.
+
+37. Crossing loss of the bounded comparator
+    With the bounded bias the model's effective crossing delay, the slope
+    of the count charge against current between 50 nA and 200 nA, rose
+    from 12.9 ns to 21.1 ns at tt and 25.3 ns at ss_cold, and the error of
+    reading went from -3.33 % to -4.47 % at ss_cold (``model``). The
+    extracted comparator alone at tt trips 6.4 ns before the crossing at
+    0.12 mV/ns and 13.1 ns after it at 0.48 mV/ns, so about 3 mV of early
+    switching sits on a lag of about 19 ns, about 9.5 ns of it in the
+    first stage's resistor and 7 ns in the second stage. A smaller load
+    mirror ratio shortens the 0.5 mV/ns delay by switching earlier but
+    lengthens the lag (21.9 ns and 20.6 ns against 19.6 ns). Two changes
+    were tried on a branch. A second-stage tail of 0.56/2 with the first
+    inverter halved gave -3.87 % at ss_cold but moved ``photo_charge`` at
+    ff_hot to +0.224 %, outside its 0.2 %. The inverter halved alone gave
+    -4.34 % at ss_cold and -3.87 % at tt with ``photo_charge`` at +0.147 %
+    at ff_hot. Neither was taken: the first misses a row, and the second
+    buys 0.13 % at ss_cold for a smaller margin on ``photo_charge``.
+    Cutting the first-stage resistor would attack the larger part of the
+    lag but needs the resistor bars redrawn. The error of reading stays
+    inside 5 % and outside the 3 % stretch.
