@@ -11,7 +11,7 @@
 module logic_case #(
   parameter integer INDEX   = 0,
   parameter real    IDEAL   = 15.5,      // code at which the count would be 533.3
-  parameter real    LSB     = 4.9e-15,   // F, trim bit 0
+  parameter real    LSB     = 6.03e-15,  // F, trim bit 0
   parameter integer OVER    = 0,         // run a frame at 400 nA after valid
   parameter integer NOISE   = 0,
   parameter integer SEED    = 1
@@ -495,13 +495,13 @@ module logic_tb;
   endfunction
 
   function automatic real case_lsb(input integer i);
-    if (i < 9)   return 4.13e-15;
-    if (i < 18)  return 4.9e-15;
-    if (i < 27)  return 5.3e-15;
+    if (i < 9)   return 5.35e-15;
+    if (i < 18)  return 6.03e-15;
+    if (i < 27)  return 6.78e-15;
     case (i)
-      27, 30, 33, 34: return 4.13e-15;
-      28, 31, 37:     return 4.9e-15;
-      default:        return 5.3e-15;
+      27, 30, 33, 34: return 5.35e-15;
+      28, 31, 37:     return 6.03e-15;
+      default:        return 6.78e-15;
     endcase
   endfunction
 

@@ -365,10 +365,11 @@ One settling frame is discarded. Bits 4 down to 0 are then tried one at a
 time: the bit is set at the start of a gap, the count read in that gap is
 dropped because its sub-integration ran at the old code, and the next 64
 counts make the trial's frame count. The bit is kept when the frame count
-exceeds 530, the target of 533.3 less half the count step of one LSB, so the
-search rounds rather than truncates. A check frame at the final code
-follows, and ``cal_fail`` is raised when its count lies outside 528 to 539
-(one LSB step either side of the target), so a search that ran out of range
+exceeds 529, the target of 533.3 less half the count step of one LSB (7 to
+9 counts, 1.4 % to 1.6 %, over the corners), so the search rounds rather
+than truncates. A check frame at the final code follows, and ``cal_fail``
+is raised when its count lies outside 525 to 542 (one LSB step either side
+of the target), so a search that ran out of range
 is flagged and a part that needs code 0 or 31 is not. ``cal`` then falls at
 a gap start, ``cal_done`` rises, and ``valid`` follows two whole normal
 frames later. Each trial lasts 65 sub-integrations, and the whole

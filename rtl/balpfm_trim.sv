@@ -21,9 +21,9 @@ module balpfm_trim (
   // Frame counts, against 533.3 for 100 nA over 640 us at 120 fC a count
   // --------------------------------------------------------------------------
   localparam logic [6:0]  FRAME_READS = 7'd64;
-  localparam logic [10:0] KEEP_ABOVE  = 11'd530;  // target less half an LSB step, so the search rounds
-  localparam logic [10:0] CHECK_LOW   = 11'd528;  // target less one LSB step (about 6 counts)
-  localparam logic [10:0] CHECK_HIGH  = 11'd539;  // target plus one LSB step
+  localparam logic [10:0] KEEP_ABOVE  = 11'd529;  // target less half an LSB step, so the search rounds
+  localparam logic [10:0] CHECK_LOW   = 11'd525;  // target less one LSB step (7 to 9 counts)
+  localparam logic [10:0] CHECK_HIGH  = 11'd542;  // target plus one LSB step
   localparam logic [4:0]  MID_CODE    = 5'b10000;
 
   typedef enum logic [2:0] {
