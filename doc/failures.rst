@@ -416,3 +416,18 @@ runs named are schematic runs of the channel or of one block.
     Cutting the first-stage resistor would attack the larger part of the
     lag but needs the resistor bars redrawn. The error of reading stays
     inside 5 % and outside the 3 % stretch.
+
+38. A good part flagged after the bank's LSB grew
+    The trim search kept a bit above 530 counts and checked its final code
+    against 528 to 539, counts sized for the first bank's LSB of about six
+    counts. With the plate holds the LSB became 6.03 fF at tt (8.6 counts)
+    and 6.78 fF at ss_cold (8.1 counts), so the final count could land up
+    to 539 and beyond, and ss_cold sample 1 of the model bench ended on
+    code 9 with ``cal_fail`` high and a gain error of +1.0 %. The logic
+    bench still ran its cases at the old LSB sizes (4.13, 4.9 and 5.3 fF)
+    and did not see it. The search now keeps a bit above 529 and checks
+    525 to 542, and the logic bench runs at 5.35, 6.03 and 6.78 fF. The
+    same sample then ends on code 10 with ``cal_fail`` low and -0.73 %
+    (model bench at ss_cold, 8 samples, all with ``cal_fail`` low), the
+    logic bench reads 0 failures, and the truncating fault, rewritten for
+    the new counts, still gives 22.
