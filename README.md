@@ -62,18 +62,36 @@ leaves of the core are drawn in Magic by the scripts in `layout/`.
 The table gives each row of the specification over the three corners
 (tt 1.8 V 27 C, ss 1.62 V 0 C with high passives, ff 1.98 V 70 C with low
 passives). Every figure comes from one whole `make test` at commit
-@COMMIT@, kept by `make record` in `runs/balpfm_table.md`,
+f7f83f8, kept by `make record` in `runs/balpfm_table.md`,
 `runs/balpfm_values.csv` and `runs/balpfm_core_table.md`. "Extracted" means
 the four drawn leaves simulated from their extraction with the calibration
 source and counter as schematics; "model" means the real-number model with
 parameters from block runs of those same netlists at the corner.
 
-@TABLE@
+| Row | Limit | Least | tt | Greatest | Source |
+|---|---|---|---|---|---|
+| Crossing to hold, 0.5 mV/ns (`trip_delay`) | at most 20 ns | 13.86 ns (ff_hot) | 14.73 ns | 15.81 ns (ss_cold) | extracted |
+| Crossing to hold, drawn core alone (`balpfm_core` `trip_delay`) | at most 20 ns | 13.90 ns (ff_hot) | 14.78 ns | 15.90 ns (ss_cold) | extracted core |
+| Core area (`core_area`) | reported | | 3,719 um2 | | drawn core |
+| Conversion error at 100 nA, code 16 (`function_tt`, `function`) | 5 % at tt, 16 % | -10.85 % (ss_cold) | -3.26 % | +2.49 % (ff_hot) | extracted |
+| Power at 100 nA (`power`, `power_max`) | at most 20 uW | 8.00 uW (ss_cold) | 11.88 uW | 17.72 uW (ff_hot) | extracted |
+| Dark output at ff_hot, three starts (`dark`) | at most 20 pA | 1.38 pA | | 1.47 pA | extracted |
+| Comparator start-up (`startup`) | at most 10 us | 0.04 us (ff_hot) | 0.60 us | 0.60 us (tt) | extracted |
+| Gain error after trim, 8 samples a corner (`gain_error`) | 2 % | -1.01 % (ff_hot) | -0.56 to +0.48 % | +1.00 % (ss_cold) | model |
+| Gain error before trim, code 16 (`gain_error_untrimmed`) | reported | -10.86 % (ss_cold) | -3.36 % | +2.69 % (ff_hot) | model |
+| Error of reading, 2 nA to 200 nA (`reading_error`, stretch 3 %) | 5 % | -4.47 % (ss_cold) | -3.87 % | -3.33 % (ff_hot) | model |
+| Noise at 10 nA, a frame (`noise`, stretch 30 pA) | at most 50 pA | 3.93 pA (ss_cold) | 5.03 pA | 5.03 pA (tt) | model, comparator and kT/C parts estimated |
+| Model against transistors, trip period (`agreement`) | 1.5 % | -0.29 % (ff_hot) | -0.27 % | -0.10 % (ss_cold) | model and extracted |
+| Count charge at 1.62 V and 1.98 V against 1.8 V (`gain_supply`) | 1 % | | +0.83 % | | extracted, tt |
+| Photocharge kept, 2.17 to 197 nA (`photo_charge_range`) | 0.2 % | +0.015 % (ss_cold) | +0.038 % | +0.165 % (ff_hot, 2.17 nA) | extracted |
+| Comparator offset, sigma of 100 samples (`comparator_offset`) | at most 2 mV | | 1.87 mV | | extracted |
+| Calibration mirror ratio, sigma of 100 samples (`mirror_ratio`) | at most 0.3 % | | 0.44 %, not met | | schematic |
+| Logic bench, reset test, flow (`logic_bench`, `logic_reset`, `flow_*`) | 0, 0, slack at least 0, 0 | | 0 failures, 0 unknown, setup 77.04 ns, hold 0.23 ns, 0 violations | | RTL, OpenROAD |
 
 `reading_error_stretch` (3 %) is printed as missed and gates nothing; the
 cause and the cures tried are in `doc/failures.rst`, entry 28. The open
 items are listed in `signoff/pending`: the calibration mirror's ratio
-sigma (row `mirror_ratio`, @MIRROR@ against 0.3 %), the start-up
+sigma (row `mirror_ratio`, 0.44 % against 0.3 %), the start-up
 calibration's CPU time, the undrawn channel, and plan budgets kept in view.
 
 ## 3. Ports
@@ -119,7 +137,7 @@ are the bounding boxes of the layouts that `make` builds.
 | `balpfm_comparator` | 34.09 x 28.85 | both input pairs ABBA in 2-finger units with end dummies; 16 high-poly bars with a dummy bar at each end; the bias reference gated by `vth` beside the P tail |
 | `balpfm_oneshot` | 53.97 x 8.50 | none; `vbp` kept between quiet nets |
 
-The core measures @AREA@ um2 (row `core_area`, bounding box of the drawn
+The core measures 3,719 um2 (row `core_area`, bounding box of the drawn
 core, `runs/balpfm_core_table.md`) and is shown below. The picture is made by `make plots`.
 
 ![balpfm_core](doc/balpfm_core.png)
@@ -220,7 +238,7 @@ Each record names the commit it ran from.
 | `make crossings` | the shortest bench of each block at ss 1.62 V 0 C with typical passives, ff 1.62 V 70 C, ss with low passives and ff 1.98 V with high passives | `runs/crossings.txt`: every row held at every corner is met at all four crossings, except `counts_read` at ff 1.98 V with high passives, which read -7.1e-15, the rounding error of a reset count taken as a mean that the function bench has rounded since; `function_tt`, a tt row, reads +6.7 % and -13.6 % at two crossings |
 | `make noise` | the comparator's `.noise` | `runs/comparator_noise.txt` |
 | `make calstep` | counts read against reset pulses at the calibration's maximum step, 20, 100 and 200 nA | `runs/calstep.txt`: no count lost or added from 5 ns to 50 ns |
-| `make calibrate` | the whole start-up calibration on transistors at tt, with the logic in d_cosim | `runs/calibrate.txt`: @CAL@ |
+| `make calibrate` | the whole start-up calibration on transistors at tt, with the logic in d_cosim | `runs/calibrate.txt`: code 13 with `cal_fail` low and no count lost in 3,789 resets, 15,317 s of ngspice CPU against the 2 hours aimed at (open in `signoff/pending`); it ran from commit de4c408, before the comparator and bank repairs |
 | `make record` | copies every configuration's table and values after `make test`, the time of each bench and phase, and the model's nominal run at each corner | `runs/balpfm_table.md`, `runs/balpfm_values.csv`, `runs/balpfm_core_table.md`, `runs/balpfm_core_values.csv`, `runs/ci_times.txt`, `runs/model_tt.txt`, `runs/model_ss_cold.txt`, `runs/model_ff_hot.txt` |
 
 ## 8. Use
