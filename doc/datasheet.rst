@@ -136,12 +136,13 @@ of the power figure.
 ==========
 
 The table gives each row of the specification at the three corners. The
-figures come from one whole ``make test`` (``signoff run`` on both
-configurations), whose table is kept in ``runs/signoff_table.md``. The
-source column says what was simulated: the extracted core alone, the
-channel with its four drawn leaves extracted and the calibration source
-and counter as schematics, or the real-number model with parameters from
-those same netlists at the same corner.
+figures come from one whole ``make test`` at commit f7f83f8 (``signoff run``
+on both configurations), whose tables and values are kept in
+``runs/balpfm_table.md``, ``runs/balpfm_values.csv`` and
+``runs/balpfm_core_table.md``. The source column says what was simulated:
+the extracted core alone, the channel with its four drawn leaves extracted
+and the calibration source and counter as schematics, or the real-number
+model with parameters from those same netlists at the same corner.
 
 .. list-table::
    :header-rows: 1
@@ -155,70 +156,78 @@ those same netlists at the same corner.
      - Source
    * - Crossing to hold, 0.5 mV/ns
      - <= 20 ns
-     - 11.50 ns
-     - 15.47 ns
-     - 8.11 ns
+     - 14.73 ns
+     - 15.81 ns
+     - 13.86 ns
+     - channel
+   * - Crossing to hold, core alone
+     - <= 20 ns
+     - 14.78 ns
+     - 15.90 ns
+     - 13.90 ns
      - extracted core
    * - Conversion error at 100 nA, code 16
      - +-5 % (tt), +-16 %
-     - -3.47 %
-     - -13.19 %
-     - +8.83 %
+     - -3.26 %
+     - -10.85 %
+     - +2.49 %
      - channel
    * - Power at 100 nA
-     - <= 20 uW (tt)
-     - 15.58 uW
-     - 6.54 uW
-     - 47.2 uW
+     - <= 20 uW
+     - 11.88 uW
+     - 8.00 uW
+     - 17.72 uW
      - channel
-   * - Dark output
+   * - Dark output, three starts
      - <= 20 pA (ff_hot)
-     -
-     -
-     - 1.38 pA
+     - 
+     - 
+     - 1.38 to 1.47 pA
      - channel
    * - Comparator start-up
      - <= 10 us
-     - 0.82 us
-     - 0.77 us
-     - 0.75 us
+     - 0.60 us
+     - 0.28 us
+     - 0.04 us
      - channel
    * - Gain error at 100 nA after trim, 8 mismatch samples
      - +-2 %
-     - -1.13 to +0.46 %
-     - -1.00 to +0.80 %
-     - -1.10 to +0.25 %
+     - -0.56 to +0.48 %
+     - -0.73 to +1.00 %
+     - -1.01 to +0.61 %
      - model
    * - Gain error before trim, code 16 (reported)
-     -
-     - -3.54 %
-     - -13.30 %
-     - +9.09 %
+     - 
+     - -3.36 %
+     - -10.86 %
+     - +2.69 %
      - model
-   * - Error of reading, 2 nA to 200 nA, worst
+   * - Error of reading, 2 nA to 200 nA, worst of 44 currents
      - +-5 % (+-3 % stretch)
-     - -2.00 %
-     - -2.50 %
-     - -1.75 %
+     - -3.87 %
+     - -4.47 %
+     - -3.33 %
      - model
    * - Noise at 10 nA, rms a frame
      - <= 50 pA (30 pA stretch)
-     - 2.82 pA
-     - 4.00 pA
-     - 3.32 pA
+     - 5.03 pA
+     - 3.93 pA
+     - 4.73 pA
      - model
    * - Model against transistors, mean trip period
      - +-1.5 %
-     - -0.31 %
-     - +0.24 %
-     - -0.67 %
+     - -0.27 %
+     - -0.10 %
+     - -0.29 %
      - model and channel
 
-The model's untrimmed error at tt (-3.54 %) and the transistor channel's
-conversion error at the same point (-3.47 %) are independent figures of the
-same quantity.
+The model's untrimmed error at tt (-3.36 %) and the transistor channel's
+conversion error at the same point (-3.26 %) are independent figures of the
+same quantity. The gain error is the mean error over five currents within
+4 % of 100 nA, because the reading at 100 nA itself sits on a count
+plateau even with the noise on (``doc/failures.rst``, entry 27).
 
-The project adds rows of its own from the plan's review. They are listed
+The project adds rows of its own from the plan's reviews. They are listed
 below with the same sources.
 
 .. list-table::
@@ -237,29 +246,47 @@ below with the same sources.
      - 0
      - 0
      - channel
-   * - Photodiode path charge against 8.0 pC
+   * - Photodiode path charge against 8.0 pC at 100 nA
      - +-0.2 %
-     - +0.004 %
-     - -0.092 %
-     - -0.071 %
+     - +0.049 %
+     - -0.051 %
+     - -0.051 %
+     - channel
+   * - Photocharge kept, worst of 2.17, 21.3, 63.7 and 197 nA
+     - +-0.2 %
+     - +0.038 %
+     - +0.015 %
+     - +0.165 %
      - channel
    * - Trim range left after 3-sigma allowances
      - >= 0
-     - 16.1 %
-     - 4.6 %
-     - 4.2 %
+     - 22.0 %
+     - 14.5 %
+     - 13.3 %
+     - channel
+   * - Power at 100 nA at every corner
+     - <= 20 uW
+     - 11.88 uW
+     - 8.00 uW
+     - 17.72 uW
+     - channel
+   * - Count charge at 1.62 V and 1.98 V against 1.8 V, code 16
+     - +-1 %
+     - +0.83 %
+     - 
+     - 
      - channel
    * - Comparator offset, sigma of 100 samples
      - <= 2 mV
-     - 1.74 mV
-     -
-     -
+     - 1.87 mV
+     - 
+     - 
      - channel
    * - Calibration mirror ratio, sigma of 100 samples
      - <= 0.3 %
      - 0.44 % (not met)
-     -
-     -
+     - 
+     - 
      - channel
    * - Calibration sink against iref / 10
      - +-0.2 %
@@ -275,82 +302,118 @@ below with the same sources.
      - channel
 
 The mirror ratio row is not met. Its three attempts are recorded in
-``doc/failures.rst``, entry 15. The model carries each sample's own mirror
-ratio, so the gain error above includes it.
+``doc/failures.rst``, entries 15 and 26. The model carries each sample's
+own mirror ratio, so the gain error above includes it. The photocharge at
+ff_hot reads +0.165 % at 2.17 nA, where the junction leakage at 70 C adds
+to the charge returned.
 
 5. Transfer curve and error of reading
 ======================================
 
-The figure shows the model's reading after trim against the photocurrent,
-and its error, at each corner. Each point is the mean of four valid sinc2
-readings taken after the current has been applied for one frame, with the
-noise sources off. The data are the nominal model runs of the same
-``make test``, copied into ``runs/model_tt.txt``, ``runs/model_ss_cold.txt``
-and ``runs/model_ff_hot.txt`` by ``make record``, and the plot is drawn by
-``make plots`` (``doc/plot_datasheet.py``).
+The figures show the model's reading after trim against the photocurrent,
+and its error, at 300 log-spaced currents from 2 nA to 200 nA at each
+corner, with every noise source on. Each point is the mean of the valid
+sinc2 readings of its run, with enough frames that its standard error is
+small against the error shown. The record is ``runs/linearity.txt``,
+written by ``make linearity`` from the parameters of the model runs of the
+whole ``make test`` named in its ``commit`` line, and the plots are drawn
+from it by ``make plots`` (``doc/plot_datasheet.py``).
 
 .. image:: transfer.png
 
-The error falls with current because the charge lost in the crossing delay
-(I x td) and in the burst of parked charge after each gap grows with the
-current, while the trim sets the gain at 100 nA. At 150 nA and 200 nA the
-counts lock to the gaps: the burst after a gap makes the loss depend on
-where the first crossing falls, which pulls the sub-integration counts into
-a short repeating pattern.
+.. image:: reading_error.png
 
-The table gives the same errors.
+The worst errors over the 300 currents are listed below, beside the
+``reading_error`` row, which takes the worst of 44 other currents.
 
 .. list-table::
    :header-rows: 1
-   :widths: 16 14 14 14 14 14 14 14
+   :widths: 25 25 25 25
 
    * - Corner
-     - 2 nA
-     - 10 nA
-     - 20 nA
-     - 50 nA
-     - 100 nA
-     - 150 nA
-     - 200 nA
+     - Worst of 300 currents (``make linearity``)
+     - At
+     - Worst of 44 currents (row ``reading_error``)
    * - tt
-     - +1.29 %
-     - +1.26 %
-     - +1.14 %
-     - +0.74 %
-     - 0.00 %
-     - -0.80 %
-     - -2.00 %
+     - -3.89 %
+     - 187.48 nA
+     - -3.87 %
    * - ss_cold
-     - +1.55 %
-     - +1.46 %
-     - +1.32 %
-     - +0.82 %
-     - 0.00 %
-     - -1.33 %
-     - -2.50 %
+     - -3.99 %
+     - 187.48 nA
+     - -4.47 %
    * - ff_hot
-     - +1.00 %
-     - +0.90 %
-     - +0.80 %
-     - +0.46 %
-     - -0.16 %
-     - -0.89 %
-     - -1.75 %
+     - -3.03 %
+     - 199.37 nA
+     - -3.33 %
+
+The two sweeps use different currents and noise draws; the plateaus are
+narrow, so each finds worst points that the other steps over. The larger
+of the two at each corner is the figure to design against.
+
+The error is positive at low current and falls with current, because the
+charge lost in the crossing delay (I x td) and in the burst of parked
+charge after each gap grows with the current, while the trim sets the gain
+near 100 nA. Above about 150 nA the counts lock to the gaps: the burst
+after a gap makes the loss depend on where the first crossing falls, which
+pulls the sub-integration counts into a short repeating pattern, and the
+reading stays on a plateau over a band of currents. Noise does not break
+these plateaus. The 3 % stretch would need a crossing delay of at most
+about 12 ns at ss_cold or a slower return of the parked charge
+(``doc/failures.rst``, entries 28 and 37).
 
 6. Noise
 ========
 
-The noise figure is the standard deviation of 98 valid sinc2 readings at
-10 nA from the model with every noise source on. With 98 readings the
-standard error of the estimate is 7 % of its value. The model adds the shot
-noise of the photocurrent, the kTC noise of each reset on the integration
-capacitance, and a threshold that moves from crossing to crossing by the
-comparator's input-referred noise. The last two are estimates: ngspice has
-no periodic noise analysis, so the comparator's figure is its ``.noise``
-output at the switching point, integrated from 1 kHz to 1 GHz and referred
-to its input (452 uV rms on the extracted comparator at tt), and the reset
-noise is kT/C. The quantization of the counts, shaped by the residue, is
-the main part of the 2.8 pA to 4.0 pA.
+The noise figure is the standard deviation of the valid sinc2 readings at
+10 nA from the model with every noise source on, over 100 frames. The model
+adds the shot noise of the photocurrent, the kT/C noise of each reset on
+the integration capacitance, and a threshold that moves from crossing to
+crossing by the comparator's input-referred noise. The last two are
+estimates: ngspice has no periodic noise analysis, so the comparator's
+figure is its ``.noise`` output at the switching point, integrated from
+1 kHz to 1 GHz and referred to its input, and the reset noise is kT/C. The
+table gives the noise with one source on at a time at tt (nominal model
+run of the same ``make test``, ``runs/model_tt.txt``). Every part still
+holds the quantization pattern of the counts, so the parts do not add in
+quadrature to the total, and at 47.3 nA the noise breaks up a limit cycle
+of the counts, so the total is below the pattern alone.
+
+The parts are separate runs with their own noise draws, so their "all
+sources" column differs from the row's figure (5.03 pA at 10 nA).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 16 14 14 20 20
+
+   * - Current
+     - All sources
+     - Shot
+     - kT/C
+     - Comparator (estimate)
+     - None (quantization)
+   * - 3.17 nA
+     - 2.45 pA
+     - 2.26 pA
+     - 2.79 pA
+     - 2.71 pA
+     - 2.26 pA
+   * - 10 nA
+     - 4.62 pA
+     - 4.36 pA
+     - 2.71 pA
+     - 2.79 pA
+     - 3.03 pA
+   * - 47.3 nA
+     - 14.47 pA
+     - 14.31 pA
+     - 17.83 pA
+     - 17.93 pA
+     - 18.21 pA
+
+The comparator's input-referred noise used by the model is its ``.noise``
+output on the extracted comparator at each corner; on the schematic at tt
+it is 459 uV rms (``make noise``, ``runs/comparator_noise.txt``).
 
 7. Calibration
 ==============
