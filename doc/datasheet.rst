@@ -438,9 +438,10 @@ a gap start, ``cal_done`` rises, and ``valid`` follows two whole normal
 frames later. Each trial lasts 65 sub-integrations, and the whole
 calibration 7 x 650 us.
 
-The model, under the same logic, lands on the codes below. They follow the
-count charges of the transistor channel (about 124 fC at code 16 at tt,
-138 fC at ss_cold and 110 fC at ff_hot).
+The model, under the same logic, lands on the codes below in the ``make
+test`` at commit f7f83f8. They follow the count charges of the transistor
+channel at code 16 (123.8 fC at tt, 134.2 fC at ss_cold and 116.6 fC at
+ff_hot in the ``countcharge`` runs of the repaired core).
 
 .. list-table::
    :header-rows: 1
@@ -451,22 +452,26 @@ count charges of the transistor channel (about 124 fC at code 16 at tt,
      - Final code (8 samples)
      - ``cal_fail``
    * - tt
-     - 13
+     - 14
      - 13 to 14
      - 0
    * - ss_cold
-     - 5
-     - 4 to 6
+     - 9
+     - 8 to 10
      - 0
    * - ff_hot
-     - 24
-     - 24 to 25
+     - 18
+     - 16 to 19
      - 0
 
 The whole calibration was also run once on transistors at tt
 (``make calibrate``, record in ``runs/calibrate.txt``): the channel with its
 four drawn leaves extracted and the calibration source and counter as
-schematics, under the synthesisable logic in ngspice's d_cosim. Its stages
+schematics, under the synthesisable logic in ngspice's d_cosim. The run was
+made from commit de4c408, before the comparator's bias was bounded, the off
+trim plates were held and the search's counts were moved to 529 and 525 to
+542, so it shows the design of that commit and was not repeated for the
+repaired one. Its stages
 are given below, each count being the sum of the 64 reads that the logic
 kept.
 
@@ -509,8 +514,8 @@ kept.
 
 The transistors land on code 13, the code of the nominal model at tt.
 ``cal_done`` rose at 4,559 us, after 3,789 reset pulses, with no count lost
-between the pulses and the counter's reads. The run took 14,599 s of
-ngspice CPU on one core (4.06 hours), against 2 hours aimed at; the cost
+between the pulses and the counter's reads. The run took 15,317 s of
+ngspice CPU on one core (4.25 hours), against 2 hours aimed at; the cost
 is explained in ``doc/failures.rst``, entry 22.
 
 8. Timing of a gap
@@ -575,17 +580,22 @@ maximum RC and the fast cells (ff, -40 C, 1.95 V) with minimum RC, at the
      - 0
      - 0
 
-The self-checking bench runs 39 cases of capacitance around the model and
-one case of count edges at 150, 450, 550 and 650 ns into a gap; its result
-is the row ``logic_bench``.
+The self-checking bench runs 39 cases of capacitance around the model, at
+trim LSBs of 5.35, 6.03 and 6.78 fF (the bank's bit 0 at ff_hot, tt and
+ss_cold), and one case of count edges at 150, 450, 550 and 650 ns into a
+gap; its result is the row ``logic_bench``. The reset test checks every
+output 1 ns after every clock edge and every change of ``rst_n``, during
+reset and after it (about 249,000 checks).
 
 10. Layout and area
 ===================
 
 The core is drawn in Magic, one script a leaf, and is clean in DRC (KLayout
-deck and Magic's full rules) and matched in LVS with netgen. Its outline is
-3,506 um2 against the plan's 2,500 um2, because the comparator's 16
-high-poly resistor bars and its enlarged input pairs take 980 um2. The
+deck and Magic's full rules) and matched in LVS with netgen
+(``runs/balpfm_core_table.md``). Its outline is 3,719 um2 against the
+plan's 2,500 um2, because the comparator's 16 high-poly resistor bars and
+its enlarged input pairs take about 980 um2 and the trim plates' hold
+switches add a row to the bank. The
 figure is made by ``make plots``.
 
 .. image:: balpfm_core.png
