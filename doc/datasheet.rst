@@ -569,11 +569,14 @@ maximum RC and the fast cells (ff, -40 C, 1.95 V) with minimum RC, at the
      - Result
    * - Worst setup slack, slow and fast corners
      - >= 0 ns
-     - 77.13 ns
+     - 77.04 ns
    * - Worst hold slack, slow and fast corners
      - >= 0 ns
-     - 0.22 ns
+     - 0.23 ns
    * - Violations after detailed routing
+     - 0
+     - 0
+   * - Unconstrained endpoints, both corners
      - 0
      - 0
    * - Outputs unknown after reset (Icarus)
