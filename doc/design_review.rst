@@ -220,7 +220,7 @@ core, the model and the logic.
      - A larger maximum step is proved against ``counts_read``.
      - ``make calstep`` (``runs/calstep.txt``): 50 ns holds at 20, 100 and
        200 nA at tt, but the time goes into the reset pulses, so the
-       whole calibration took 4.06 CPU-hours and landed on code 13 with
+       whole calibration took 4.25 CPU-hours and landed on code 13 with
        ``cal_fail`` low (``make calibrate``, ``runs/calibrate.txt``). The 2-hour budget
        is not met.
    * - 15

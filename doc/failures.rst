@@ -215,7 +215,11 @@ runs named are schematic runs of the channel or of one block.
     5.5 hours projected from its CPU a step), looser truncation error and
     device bypass (entry 21, which lose or add counts), and the 50 ns step
     with KLU of this run. The speed of KLU alone was not measured. The
-    budget is not met.
+    budget is not met. The run was repeated from a clean checkout of
+    commit de4c408 with the recipes that now write the record: it landed
+    on the same code with the same counts in 15,317 s (4.25 hours), and
+    the step proof took 77 s to 668 s a run (the records now under
+    ``runs/``).
 
 23. Time reversal in the co-simulation
     The first whole calibration run with 50 ns steps stopped at 9.95 us
