@@ -21,19 +21,29 @@ XSCHEM      := HOME=$(CURDIR)/$(BUILD)/home xschem -n -s -q -x --rcfile $(XSCHEM
 MAGICRC     := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC       := magic -dnull -noconsole -rcfile $(MAGICRC)
 LEAVES      := balpfm_di balpfm_capbank balpfm_comparator balpfm_oneshot
-LAYOUTS     := $(patsubst %,$(BUILD)/mag/%.mag,$(LEAVES)) $(BUILD)/mag/balpfm_core.mag
+# leaves of the channel beside the core, kept out of the core's LVS netlist
+CHANNEL_LEAVES := balpfm_calsrc balpfm_counter
+LAYOUTS     := $(patsubst %,$(BUILD)/mag/%.mag,$(LEAVES) balpfm_core $(CHANNEL_LEAVES) balpfm)
 PYTHON_EXE  ?= python3
+
+# Python for the tests and command benches: a virtual environment made from
+# a Python 3.11, because the system's python3 refuses pip
+PYTHON_BASE ?= python3.11
+VENV        := $(BUILD)/venv
+VENV_PATH   := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 # commit named by every record under runs/
 COMMIT      := $(shell git rev-parse HEAD)$(shell git diff --quiet HEAD -- . ':!runs' 2>/dev/null || echo ' with uncommitted changes')
 
-.PHONY: all netlists layout run test review crossings noise plots wireloads record calstep calibrate calibrate-record linearity clean
+.PHONY: all venv netlists layout run test review crossings drawing noise plots wireloads record calstep calibrate calibrate-record linearity clean
 
 all: netlists layout
 
 layout: $(LAYOUTS)
 
 $(BUILD)/mag/balpfm_core.mag: $(patsubst %,$(BUILD)/mag/%.mag,$(LEAVES))
+$(BUILD)/mag/balpfm.mag: $(patsubst %,$(BUILD)/mag/%.mag,balpfm_core $(CHANNEL_LEAVES))
+$(BUILD)/mag/balpfm_core.mag $(BUILD)/mag/balpfm.mag: layout/placement.tcl
 
 $(BUILD)/mag/%.mag: layout/%.tcl
 	@mkdir -p $(@D)
@@ -42,12 +52,17 @@ $(BUILD)/mag/%.mag: layout/%.tcl
 	@! grep -q -i '^error\|tcl error\|invalid command' $(@D)/$*.log || { echo "$@: script failed, see $(@D)/$*.log"; rm -f $@; exit 1; }
 	@test -s $@ || { echo "$@: not written, see $(@D)/$*.log"; exit 1; }
 
-netlists: $(NETLISTS) $(LVS_NETLISTS) $(BUILD)/lvs/balpfm_core.spice
+netlists: $(NETLISTS) $(LVS_NETLISTS) $(BUILD)/lvs/balpfm_core.spice $(BUILD)/lvs/balpfm.spice
 
 # The core's LVS schematic: the drawn leaves, then the core without its
 # estimated wire loads (cw*)
 $(BUILD)/lvs/balpfm_core.spice: $(patsubst %,$(BUILD)/lvs/%.spice,$(LEAVES)) spice/balpfm_core.sp
 	{ cat $(patsubst %,$(BUILD)/lvs/%.spice,$(LEAVES)); grep -v '^cw' spice/balpfm_core.sp; } > $@
+
+# The channel's LVS schematic: the six leaves, then the core and the channel
+# without their wire loads
+$(BUILD)/lvs/balpfm.spice: $(BUILD)/lvs/balpfm_core.spice $(BUILD)/lvs/balpfm_calsrc.spice spice/balpfm_counter.sp spice/balpfm.sp
+	{ cat $(BUILD)/lvs/balpfm_core.spice $(BUILD)/lvs/balpfm_calsrc.spice spice/balpfm_counter.sp; grep -v '^cw' spice/balpfm.sp; } > $@
 
 $(BUILD)/xschem/%.spice: xschem/%.sch | $(BUILD)/home/.xschem
 	@mkdir -p $(@D)
@@ -101,6 +116,23 @@ crossings: netlists layout
 	  echo "commit $(COMMIT)"; \
 	  for bench in $(CROSSING_BENCHES); do echo; cat $(BUILD)/crossings/$$bench.txt; done; } > runs/crossings.txt
 	@cat runs/crossings.txt
+
+# ----------------------------------------------------------------------------
+# Cost of drawing the calibration source and the counter: count charge and
+# power with both as schematics, then on the extracted channel, each
+# recorded in runs/ whatever the result
+# ----------------------------------------------------------------------------
+DRAWING_BENCHES := function countcharge
+
+drawing: drawing-undrawn drawing-drawn
+
+drawing-%: netlists layout
+	@mkdir -p runs
+	status=0; \
+	{ echo "# written by make drawing-$*: signoff sim -j 2 review/balpfm_$*.toml $(DRAWING_BENCHES)"; \
+	  echo "commit $(COMMIT)"; \
+	  signoff sim -j 2 review/balpfm_$*.toml $(DRAWING_BENCHES) 2>&1 || status=$$?; } > runs/drawing_$*.txt; \
+	cat runs/drawing_$*.txt; exit $$status
 
 # ----------------------------------------------------------------------------
 # Start-up calibration on transistors at typical, outside CI, recorded in
@@ -190,28 +222,54 @@ linearity:
 	@tail -4 runs/linearity.txt
 
 # ----------------------------------------------------------------------------
-# Picture of the drawn core for the documents (committed with this rule)
+# Pictures of the drawn core, its neighbours and the channel for the
+# documents (committed with this rule)
 # ----------------------------------------------------------------------------
 plots: layout
 	$(PYTHON_EXE) doc/plot_layout.py $(BUILD)/mag/balpfm_core.gds doc/balpfm_core.png
+	$(PYTHON_EXE) doc/plot_layout.py $(BUILD)/mag/balpfm_calsrc.gds doc/balpfm_calsrc.png
+	$(PYTHON_EXE) doc/plot_layout.py $(BUILD)/mag/balpfm_counter.gds doc/balpfm_counter.png
+	$(PYTHON_EXE) doc/plot_layout.py $(BUILD)/mag/balpfm.gds doc/balpfm.png
 	python3 doc/plot_datasheet.py runs doc
 
 # ----------------------------------------------------------------------------
-# Wiring that the core adds between its leaves, for the loads in
-# spice/balpfm_core.sp and the trip bench
+# Wiring that the core and the channel add between their blocks, for the
+# loads in spice/balpfm_core.sp, spice/balpfm.sp and the trip bench
 # ----------------------------------------------------------------------------
 wireloads: netlists layout
+	signoff extract signoff/balpfm_channel.toml
 	signoff extract signoff/balpfm_core.toml
-	signoff extract signoff/balpfm.toml $(LEAVES)
+	signoff extract signoff/balpfm.toml $(LEAVES) $(CHANNEL_LEAVES)
 	python3 layout/wireloads.py $(BUILD)/extracted
 
 # ----------------------------------------------------------------------------
-# Sign-off: every configuration, then the open items
+# Virtual environment with the test runner
 # ----------------------------------------------------------------------------
-test: netlists layout
-	@status=0; \
+venv: $(VENV)/bin/pytest
+
+$(VENV)/bin/pytest: pyproject.toml
+	rm -rf $(VENV)
+	$(PYTHON_BASE) -m venv $(VENV)
+	$(VENV)/bin/python -m pip install --quiet --disable-pip-version-check pytest
+	@test -x $@
+
+# ----------------------------------------------------------------------------
+# Sign-off: every configuration side by side, then the open items; python3
+# is the environment's, for the command benches too
+# ----------------------------------------------------------------------------
+test: venv netlists layout
+	@export PATH=$(VENV_PATH); status=0; \
 	python3 -m pytest -q tests || status=1; \
-	for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	mkdir -p $(BUILD)/test; rm -f $(BUILD)/test/*; \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  { if signoff run $$config > $(BUILD)/test/$$name.txt 2>&1; then echo 0; else echo 1; fi > $(BUILD)/test/$$name.exit; } & \
+	done; wait; \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  echo; cat $(BUILD)/test/$$name.txt; \
+	  test "$$(cat $(BUILD)/test/$$name.exit 2>/dev/null)" = 0 || { echo "$$config: signoff run failed"; status=1; }; \
+	done; \
 	echo; echo "Open items (signoff/pending):"; grep -v '^#' signoff/pending | sed '/^$$/d; s/^/  /'; \
 	exit $$status
 

@@ -16,7 +16,7 @@ Vpc      pc       0        0.35
 * ----------------------------------------------------------------------------
 xcal     iref pc vbp vdd 0                                          balpfm_calsrc
 xos      0 0 0 vdd vbp hold rst_b cnt vdd 0                         balpfm_oneshot
-cwvbp    vbp      0        10f
+cwvbp    vbp      0        18.4f
 Chold    hold     0        10f
 Crst     rst_b    0        15f
 Ccnt     cnt      0        15f

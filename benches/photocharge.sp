@@ -59,8 +59,8 @@ Rtrim3   trim3    0        1k
 xcore    pd pc vbp vrst vth vbdi gap blank cal init
 +        trim0 trim1 trim2 trim3 trim4 cnt vdd 0                    balpfm_core
 xcal     iref pc vbp vdd 0                                          balpfm_calsrc
-cwpc     pc       0        10f
-cwvbp    vbp      0        10f
+cwpc     pc       0        3.1f
+cwvbp    vbp      0        18.4f
 Ccnt     cnt      0        10f
 
 * The one-shot's latch needs the tight truncation error; no counter is

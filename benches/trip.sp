@@ -43,7 +43,8 @@ Vtrim4   trim4_s  0        {vdd}
 Rtrim4   trim4_s  trim4    1k
 
 * ----------------------------------------------------------------------------
-* Leaves as in the core, with the wiring between them from its extraction
+* Leaves as in the channel, with the wiring between them from the core's and
+* the channel's extraction
 * ----------------------------------------------------------------------------
 xdi      pd pc integ vbdi hold cal vdd 0                            balpfm_di
 xcap     integ vrst rst_b trim trim trim trim trim4 vdd 0           balpfm_capbank
@@ -56,9 +57,9 @@ cwinteg  integ    0        3.7f
 cwhold   hold     0        4.8f
 cwrst    rst_b    0        5.6f
 cwtrip   trip     0        2.5f
-cwpc     pc       0        10.8f
-cwvbp    vbp      0        10f
-cwcnt    cnt      0        5f
+cwpc     pc       0        3.9f
+cwvbp    vbp      0        18.4f
+cwcnt    cnt      0        2.4f
 
 * The truncation error is held tight, as in the channel benches, so the
 * edge of hold is resolved where the one-shot makes it.

@@ -1,22 +1,22 @@
 # ============================================================================
-# wireloads.py: wiring between leaves from the core's extraction
+# wireloads.py: wiring between leaves from the core's and channel's extraction
 # ============================================================================
-"""Print the capacitance that the core's own wiring adds to each net that
-joins its leaves: the net's whole capacitance in the core's extraction less
-the capacitance of the same net in each leaf's extraction.
+"""Print the capacitance that the core's and the channel's own wiring add to
+each net that joins their blocks: the net's whole capacitance in the level's
+extraction less the capacitance of the same net in each block's extraction.
 
     python3 layout/wireloads.py build/extracted
 
-The folder must hold balpfm_core.spice and the four leaves' netlists, as
-`signoff extract` writes them.
+The folder must hold balpfm.spice, balpfm_core.spice and the six leaves'
+netlists, as `signoff extract` writes them.
 """
 
 import re
 import sys
 from pathlib import Path
 
-# core net: the leaves that it joins, with the leaf's port name
-JOINS = {
+# net of a level: the blocks that it joins, with the block's port name
+CORE_JOINS = {
     "integ": [("balpfm_di", "integ"), ("balpfm_capbank", "integ"), ("balpfm_comparator", "inn")],
     "hold":  [("balpfm_di", "hold"), ("balpfm_oneshot", "hold")],
     "rst_b": [("balpfm_capbank", "rst_b"), ("balpfm_oneshot", "rst_b")],
@@ -24,6 +24,14 @@ JOINS = {
     "pd":    [("balpfm_di", "pd")],
     "pc":    [("balpfm_di", "pc")],
 }
+
+CHANNEL_JOINS = {
+    "pc":    [("balpfm_core", "pc"), ("balpfm_calsrc", "pc")],
+    "vbp":   [("balpfm_core", "vbp"), ("balpfm_calsrc", "vbp")],
+    "cnt":   [("balpfm_core", "cnt"), ("balpfm_counter", "cnt")],
+}
+
+LEVELS = {"balpfm_core": CORE_JOINS, "balpfm": CHANNEL_JOINS}
 
 SCALE = {"f": 1e-15, "p": 1e-12, "a": 1e-18, "n": 1e-9}
 
@@ -55,28 +63,31 @@ def net_loads(path):
     return loads
 
 
-def wiring(folder):
-    """Core net -> (core fF, leaves fF, wiring fF)."""
+def wiring(folder, level="balpfm_core"):
+    """Net of the level -> (level fF, blocks fF, wiring fF)."""
     folder = Path(folder)
-    core = net_loads(folder / "balpfm_core.spice")
-    leaves = {}
+    whole = net_loads(folder / f"{level}.spice")
+    blocks = {}
     result = {}
-    for net, joins in JOINS.items():
+    for net, joins in LEVELS[level].items():
         inside = 0.0
-        for leaf, port in joins:
-            if leaf not in leaves:
-                leaves[leaf] = net_loads(folder / f"{leaf}.spice")
-            inside += leaves[leaf].get(port, 0.0)
-        if net not in core:
-            raise ValueError(f"net {net} has no capacitance in the core's extraction")
-        result[net] = (core[net], inside, core[net] - inside)
+        for block, port in joins:
+            if block not in blocks:
+                blocks[block] = net_loads(folder / f"{block}.spice")
+            inside += blocks[block].get(port, 0.0)
+        if net not in whole:
+            raise ValueError(f"net {net} has no capacitance in the extraction of {level}")
+        result[net] = (whole[net], inside, whole[net] - inside)
     return result
 
 
 def main(folder):
-    print(f"{'net':8s} {'core fF':>9s} {'leaves fF':>10s} {'wiring fF':>10s}")
-    for net, (whole, inside, wire) in wiring(folder).items():
-        print(f"{net:8s} {whole:9.2f} {inside:10.2f} {wire:10.2f}")
+    for level in LEVELS:
+        print(f"{level}")
+        print(f"{'net':8s} {'level fF':>9s} {'blocks fF':>10s} {'wiring fF':>10s}")
+        for net, (whole, inside, wire) in wiring(folder, level).items():
+            print(f"{net:8s} {whole:9.2f} {inside:10.2f} {wire:10.2f}")
+        print()
 
 
 if __name__ == "__main__":

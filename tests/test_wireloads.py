@@ -25,6 +25,13 @@ class Wiring(unittest.TestCase):
             self.assertAlmostEqual(result[net][2], wire, places=6, msg=net)
         self.assertAlmostEqual(result["integ"][0], 12.0, places=6)
 
+    def test_channel_loads(self):
+        result = wireloads.wiring(CASES, "balpfm")
+        expected = {"pc": 3.5, "vbp": 3.5, "cnt": 1.5}
+        for net, wire in expected.items():
+            self.assertAlmostEqual(result[net][2], wire, places=6, msg=net)
+        self.assertAlmostEqual(result["pc"][1], 3.5, places=6)
+
     def test_units(self):
         self.assertAlmostEqual(wireloads.value("2e-15") * 1e15, 2.0)
         self.assertAlmostEqual(wireloads.value("2f") * 1e15, 2.0)
