@@ -136,13 +136,15 @@ of the power figure.
 ==========
 
 The table gives each row of the specification at the three corners. The
-figures come from one whole ``make test`` at commit f7f83f8 (``signoff run``
-on both configurations), whose tables and values are kept in
-``runs/balpfm_table.md``, ``runs/balpfm_values.csv`` and
-``runs/balpfm_core_table.md``. The source column says what was simulated:
-the extracted core alone, the channel with its four drawn leaves extracted
-and the calibration source and counter as schematics, or the real-number
-model with parameters from those same netlists at the same corner.
+figures come from one whole ``make test`` at commit dbfe15f (``signoff run``
+on the three configurations), whose tables and values are kept in
+``runs/balpfm_table.md``, ``runs/balpfm_values.csv``,
+``runs/balpfm_channel_table.md`` and ``runs/balpfm_core_table.md``. The
+source column says what was simulated: the extracted core alone, the
+extracted channel, the channel with its six drawn leaves extracted and the
+wiring between them from the core's and the channel's extraction, or the
+real-number model with parameters from those same netlists at the same
+corner.
 
 .. list-table::
    :header-rows: 1
@@ -168,39 +170,45 @@ model with parameters from those same netlists at the same corner.
      - extracted core
    * - Conversion error at 100 nA, code 16
      - +-5 % (tt), +-16 %
-     - -3.26 %
-     - -10.85 %
-     - +2.49 %
+     - -3.27 %
+     - -10.84 %
+     - +2.40 %
      - channel
+   * - Conversion error at 100 nA, code 16, short run
+     - +-16 %
+     - -2.63 %
+     - -10.28 %
+     - +3.17 %
+     - extracted channel
    * - Power at 100 nA
      - <= 20 uW
-     - 11.88 uW
-     - 8.00 uW
-     - 17.72 uW
+     - 12.03 uW
+     - 8.12 uW
+     - 17.90 uW
      - channel
    * - Dark output, three starts
      - <= 20 pA (ff_hot)
      - 
      - 
-     - 1.38 to 1.47 pA
+     - 1.38 to 1.46 pA
      - channel
    * - Comparator start-up
      - <= 10 us
-     - 0.60 us
+     - 1.00 us
      - 0.28 us
-     - 0.04 us
+     - 0.03 us
      - channel
    * - Gain error at 100 nA after trim, 8 mismatch samples
      - +-2 %
-     - -0.56 to +0.48 %
-     - -0.73 to +1.00 %
-     - -1.01 to +0.61 %
+     - -0.61 to +0.35 %
+     - -0.48 to +0.76 %
+     - -0.64 to +0.76 %
      - model
    * - Gain error before trim, code 16 (reported)
      - 
-     - -3.36 %
+     - -3.38 %
      - -10.86 %
-     - +2.69 %
+     - +2.55 %
      - model
    * - Error of reading, 2 nA to 200 nA, worst of 44 currents
      - +-5 % (+-3 % stretch)
@@ -210,21 +218,30 @@ model with parameters from those same netlists at the same corner.
      - model
    * - Noise at 10 nA, rms a frame
      - <= 50 pA (30 pA stretch)
-     - 5.03 pA
-     - 3.93 pA
-     - 4.73 pA
+     - 5.09 pA
+     - 4.15 pA
+     - 3.36 pA
      - model
    * - Model against transistors, mean trip period
      - +-1.5 %
-     - -0.27 %
-     - -0.10 %
+     - -0.25 %
+     - -0.12 %
      - -0.29 %
      - model and channel
+   * - Channel area (reported)
+     - 
+     - 16,434 um2
+     - 
+     - 
+     - drawn channel
 
-The model's untrimmed error at tt (-3.36 %) and the transistor channel's
-conversion error at the same point (-3.26 %) are independent figures of the
-same quantity. The gain error is the mean error over five currents within
-4 % of 100 nA, because the reading at 100 nA itself sits on a count
+The model's untrimmed error at tt (-3.38 %) and the transistor channel's
+conversion error at the same point (-3.27 %) are independent figures of the
+same quantity. The extracted channel's short run counts three
+sub-integrations where the channel's bench counts eight, so the two differ
+by the residue of a shorter window as well as by the wiring that the flat
+extraction holds. The gain error is the mean error over five currents
+within 4 % of 100 nA, because the reading at 100 nA itself sits on a count
 plateau even with the noise on (``doc/failures.rst``, entry 27).
 
 The project adds rows of its own from the plan's reviews. They are listed
@@ -249,30 +266,30 @@ below with the same sources.
    * - Photodiode path charge against 8.0 pC at 100 nA
      - +-0.2 %
      - +0.049 %
-     - -0.051 %
-     - -0.051 %
+     - -0.052 %
+     - -0.064 %
      - channel
    * - Photocharge kept, worst of 2.17, 21.3, 63.7 and 197 nA
      - +-0.2 %
      - +0.038 %
      - +0.015 %
-     - +0.165 %
+     - +0.168 %
      - channel
    * - Trim range left after 3-sigma allowances
      - >= 0
-     - 22.0 %
-     - 14.5 %
-     - 13.3 %
+     - 22.1 %
+     - 14.6 %
+     - 13.4 %
      - channel
    * - Power at 100 nA at every corner
      - <= 20 uW
-     - 11.88 uW
-     - 8.00 uW
-     - 17.72 uW
+     - 12.03 uW
+     - 8.12 uW
+     - 17.90 uW
      - channel
    * - Count charge at 1.62 V and 1.98 V against 1.8 V, code 16
      - +-1 %
-     - +0.83 %
+     - +0.80 %
      - 
      - 
      - channel
@@ -284,27 +301,28 @@ below with the same sources.
      - channel
    * - Calibration mirror ratio, sigma of 100 samples
      - <= 0.3 %
-     - 0.44 % (not met)
+     - 0.41 % (not met)
      - 
      - 
      - channel
    * - Calibration sink against iref / 10
      - +-0.2 %
-     - +0.108 %
-     - +0.094 %
-     - +0.123 %
+     - +0.103 %
+     - +0.087 %
+     - +0.119 %
      - channel
    * - Calibration sink and ``vbp`` within 1 % after power-up
      - <= 320 us
-     - 28.0 / 29.0 us
-     - 25.5 / 27.7 us
-     - 20.5 / 31.9 us
+     - 20.4 / 30.0 us
+     - 24.4 / 28.7 us
+     - 18.0 / 33.0 us
      - channel
 
 The mirror ratio row is not met. Its three attempts are recorded in
-``doc/failures.rst``, entries 15 and 26. The model carries each sample's
+``doc/failures.rst``, entries 15 and 26, and the drawn source's figure in
+entry 40. The model carries each sample's
 own mirror ratio, so the gain error above includes it. The photocharge at
-ff_hot reads +0.165 % at 2.17 nA, where the junction leakage at 70 C adds
+ff_hot reads +0.168 % at 2.17 nA, where the junction leakage at 70 C adds
 to the charge returned.
 
 5. Transfer curve and error of reading
@@ -439,7 +457,7 @@ frames later. Each trial lasts 65 sub-integrations, and the whole
 calibration 7 x 650 us.
 
 The model, under the same logic, lands on the codes below in the ``make
-test`` at commit f7f83f8. They follow the count charges of the transistor
+test`` at commit dbfe15f. They follow the count charges of the transistor
 channel at code 16 (123.8 fC at tt, 134.2 fC at ss_cold and 116.6 fC at
 ff_hot in the ``countcharge`` runs of the repaired core).
 
@@ -593,13 +611,154 @@ reset and after it (about 249,000 checks).
 10. Layout and area
 ===================
 
-The core is drawn in Magic, one script a leaf, and is clean in DRC (KLayout
-deck and Magic's full rules) and matched in LVS with netgen
-(``runs/balpfm_core_table.md``). Its outline is 3,719 um2 against the
-plan's 2,500 um2, because the comparator's 16 high-poly resistor bars and
-its enlarged input pairs take about 980 um2 and the trim plates' hold
-switches add a row to the bank. The
-figure is made by ``make plots``.
+The whole channel is drawn in Magic, one script a leaf, one for the core
+(``layout/balpfm_core.tcl``) and one for the channel (``layout/balpfm.tcl``).
+The core sits in the middle, the counter above it and the calibration source
+below it, turned through 180 degrees so that its ports face left and ``pc``
+lies near the core. ``pc`` and ``vbp`` run down their own metal3 column left
+of the core, under the sequencer wires (``gap``, ``blank``, ``init``, ``cnt``),
+which fan out upward before they leave the core's edge, so neither ``pc`` nor
+the mirror's gates runs beside ``gap``, ``cal`` or ``clr``. The mirror's gate
+nets stay inside the calibration source. The counter's
+outputs and ``clr`` run along the gap under the counter on metal4 to the right
+edge. Two metal3 straps, 1 um wide, carry ``vdd`` and ``vss`` up the left edge,
+and every block's rails reach them. On the extracted channel at 100 nA the
+supply current peaks at 0.50 mA (tt) and is 15 uA rms at most (ff_hot), in
+the channel's ``function`` bench. A 1 um metal3 strap is rated 6.8 mA
+average and 14.9 mA rms at 90 C by the kit's technology LEF, and each via
+of the rail connections 0.29 mA average or more, far above the channel's
+average of 10 uA at most.
+
+The blocks are listed below with their sizes (bounding boxes of the layouts
+that ``make`` builds) and the matching that each carries.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 18 60
+
+   * - Block
+     - Size (um)
+     - Matching
+   * - ``balpfm_core``
+     - 62.1 x 59.9
+     - as in the core's leaves below
+   * - ``balpfm_calsrc``
+     - 106.5 x 70.5
+     - the eleven PMOS units in rows, the output unit in the middle, a dummy
+       row at each end, each LVT cascode at the end of its own unit's row;
+       the turnaround's diode and sink stacks in four rows in the order
+       diode, sink, sink, diode (common centroid) with a dummy row at each
+       end; well taps symmetric about the output unit; the 2 pF capacitor
+       over the right of the mirror
+   * - ``balpfm_counter``
+     - 64.8 x 6.5
+     - one row of sky130_fd_sc_hd cells with tap cells at most 14 um apart,
+       wired by the script on metal1 and metal2 under the row
+   * - ``balpfm_di``
+     - 12.7 x 14.1
+     - direct-injection NMOS, hold switch and dump each above its replica
+   * - ``balpfm_capbank``
+     - 40.1 x 15.4
+     - main plate and trim plates in one row at equal spacing
+   * - ``balpfm_comparator``
+     - 34.1 x 28.9
+     - both input pairs ABBA with end dummies, 16 resistor bars with end
+       dummies
+   * - ``balpfm_oneshot``
+     - 54.0 x 8.5
+     - none
+
+The channel measures 16,434 um2 (row ``channel_area``, bounding box of the
+drawn channel, ``runs/balpfm_channel_table.md``) and the core 3,719 um2
+against the plan's 2,500 um2, because the comparator's 16 high-poly resistor
+bars and its enlarged input pairs take about 980 um2 and the trim plates'
+hold switches add a row to the bank. The calibration source takes 7,509 um2,
+about 2.6 times the gate area of its long devices, because each PMOS unit is
+one row of four 20 um gates and the turnaround's rows set its width. The
+pictures are made by ``make plots``.
+
+.. image:: balpfm.png
+   :width: 400
 
 .. image:: balpfm_core.png
    :width: 400
+
+The channel is handed over in the views below. None of the built files is
+committed; ``make`` writes them from the committed sources.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - View
+     - Where
+   * - Schematics
+     - ``xschem/*.sch`` (five leaves), ``spice/balpfm_counter.sp``,
+       ``spice/balpfm_core.sp``, ``spice/balpfm.sp``
+   * - Layout
+     - ``layout/*.tcl``, built into ``build/mag/balpfm.mag`` with its
+       subcells
+   * - GDS
+     - ``build/mag/balpfm.gds``, written by Magic
+   * - LEF
+     - ``build/mag/balpfm.lef``, written by Magic (``lef write -hide``)
+   * - Extracted netlist
+     - ``build/extracted/balpfm.spice`` from ``make wireloads`` (Magic,
+       capacitance only)
+   * - LVS netlist
+     - ``build/lvs/balpfm.spice``: the leaves' LVS netlists, then the core
+       and the channel without their wire loads
+   * - Real-number model
+     - ``model/balpfm_model.sv``
+   * - Logic
+     - ``rtl/*.sv``
+
+``signoff run signoff/balpfm_channel.toml`` checks the channel with the
+kit's KLayout deck and Magic's full rules, matches it with netgen against
+the LVS netlist, checks the LEF, and converts 100 nA at code 16 on the
+extracted channel at each corner (``benches/channel_function.sp``, three
+sub-integrations after one that settles, with the residue on ``integ``
+counted). The wiring that the channel adds between its blocks, from the
+same extraction (``make wireloads``), is the set of loads in
+``spice/balpfm.sp``: ``pc`` 3.1 fF, ``vbp`` 18.4 fF and ``cnt`` 2.4 fF.
+
+The cost of the drawing is shown below: the count charge at codes 0, 16 and
+31 and the power at 100 nA, first with the calibration source and counter as
+schematics and the channel's wire loads estimated (``make drawing-undrawn``,
+``runs/drawing_undrawn.txt``), then on the extracted channel
+(``make drawing-drawn``, ``runs/drawing_drawn.txt``). Both runs use the same
+benches (``benches/countcharge.sp`` and ``benches/channel_function.sp``).
+
+Each cell gives the figure with the two blocks as schematics, then on the
+extracted channel, and the change.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 21 21 21 21
+
+   * - Corner
+     - Code 0 (fC)
+     - Code 16 (fC)
+     - Code 31 (fC)
+     - Power (uW)
+   * - tt
+     - 95.12 / 94.41 (-0.7 %)
+     - 123.78 / 123.07 (-0.6 %)
+     - 150.13 / 149.49 (-0.4 %)
+     - 11.88 / 12.08 (+1.7 %)
+   * - ss_cold
+     - 102.03 / 101.30 (-0.7 %)
+     - 134.19 / 133.52 (-0.5 %)
+     - 164.16 / 163.56 (-0.4 %)
+     - 8.00 / 8.26 (+3.2 %)
+   * - ff_hot
+     - 91.43 / 90.73 (-0.8 %)
+     - 116.62 / 115.94 (-0.6 %)
+     - 139.61 / 139.00 (-0.4 %)
+     - 17.70 / 17.98 (+1.6 %)
+
+The drawing lowers the count charge by 0.4 % to 0.8 %, less than one trim
+LSB (1.4 % to 1.6 %), and raises the power by 1.6 % to 3.2 %. The two runs
+differ in the calibration source's and the counter's netlists and in the
+channel's wiring on ``pc``, ``vbp`` and ``cnt`` (estimated 10, 10 and 5 fF
+against 3.1, 18.4 and 2.4 fF extracted); their shares were not separated.

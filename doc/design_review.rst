@@ -298,10 +298,12 @@ that covers each.
      - The measured split is even between the PMOS units and the NMOS
        turnaround. A static sizing at twice the gate area reaches about
        0.30 %; rotation of the output unit and the turnaround, averaged
-       over a frame, gave 0.006 % in a development frame and is the
-       topology taken for the drawn calibration source. It is not built.
+       over a frame, gave 0.006 % in a development frame, but needs a
+       step clock and a frame-half signal that the calibration source's
+       ports do not carry. The drawn source keeps the static mirror and
+       reads 0.41 % extracted.
      - Row ``mirror_ratio``, open in ``signoff/pending``;
-       ``doc/failures.rst`` entries 15 and 26.
+       ``doc/failures.rst`` entries 15, 26 and 40.
    * - 21
      - The self-biased comparator's current follows the supply (47 uW
        for the channel at ff_hot), and the count charge moved 3.9 %

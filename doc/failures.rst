@@ -435,3 +435,39 @@ runs named are schematic runs of the channel or of one block.
     (model bench at ss_cold, 8 samples, all with ``cal_fail`` low), the
     logic bench reads 0 failures, and the truncating fault, rewritten for
     the new counts, still gives 22.
+
+39. Calibration source placed twice in the channel
+    The channel script placed the calibration source with
+    ``getcell balpfm_calsrc 180``. Magic left one instance turned through
+    180 degrees under a default name and a second one unturned under the
+    script's name, and the script's move took only the second, so the two
+    overlapped the core's wiring and Magic's check of the channel counted
+    1,155 errors. The script now places the cell unturned, turns the
+    selection with ``upsidedown`` and ``sideways``, and then names and moves
+    it. The channel holds one instance of each block, and the errors left
+    were those of the calibration source's own first drawing.
+
+40. Ratio sigma of the drawn calibration source
+    The calibration source was drawn with its units in rows around the
+    output unit, dummy rows at both ends and the turnaround's stacks in a
+    common-centroid order, and its extraction reads a ratio sigma of 0.41 %
+    (100 samples at tt) against 0.44 % on the schematic. The kit's mismatch
+    model draws each device's offsets from its own size alone, so placement
+    cannot lower the simulated sigma; it only guards against gradients,
+    which the models do not carry. The drawn source keeps the static mirror
+    because rotation needs a step clock and a frame-half signal that the
+    source's ports do not carry, and ``mirror_ratio`` stays open.
+
+41. Whole CI run over 30 minutes
+    With the drawn channel's configuration added, ``.ci/run`` on a clean
+    clone took 1,727 s and then 1,907 s on the same commit's code, the
+    second with 10 % more CPU time for the same work (199 and 219
+    CPU-minutes). Running the core's and the channel's configurations at
+    the lowest priority, so that they would fill the cores that the
+    converter's configuration leaves idle, made it worse: the channel's
+    three function runs waited through the whole spec phase and ended with
+    the converter's faults, and the run took 2,085 s. The configurations
+    run side by side at equal priority again. The converter's configuration
+    alone sets the time, about 200 CPU-minutes on eight cores followed by
+    its faults (4 to 5 minutes on three cores), so the margin under 30
+    minutes rests on the machine's speed.

@@ -19,13 +19,13 @@ successive-approximation search sets a 5-bit trim of the integration
 capacitance against 100 nA taken from a 1 uA reference through a
 calibration replica of the input path.
 
-The channel is at transistor level. The direct-injection path, the
-capacitor bank, the comparator and the one-shot are drawn in Magic,
-checked and extracted, and every transistor bench simulates their
-extraction; the calibration source and the counter are still schematics.
-Rows of the specification that are open stand in `signoff/pending`, so the
-channel is not released: `signoff run` ends in `SIGNOFF OPEN` for the
-channel's configuration.
+The channel is at transistor level and drawn whole in Magic: the six leaf
+blocks, the core that holds four of them, and the channel that places the
+core, the calibration source and the counter. It is checked and extracted
+as one block with its LEF, and every transistor bench simulates the
+extraction of the six leaves. Rows of the specification that are open stand
+in `signoff/pending`, so the channel is not released: `signoff run` ends in
+`SIGNOFF OPEN` for the channel's configuration.
 
 ## 1. Block diagram
 
@@ -54,45 +54,51 @@ join them.
 capacitor bank, the comparator and the one-shot; `balpfm`
 (`spice/balpfm.sp`) adds the calibration source and the counter. The leaves
 are xschem schematics in `xschem/`, except the counter, which is a SPICE
-subcircuit of sky130_fd_sc_hd cells in `spice/balpfm_counter.sp`. The four
-leaves of the core are drawn in Magic by the scripts in `layout/`.
+subcircuit of sky130_fd_sc_hd cells in `spice/balpfm_counter.sp`. Every
+leaf, the core and the channel are drawn in Magic by the scripts in
+`layout/`.
 
 ## 2. Results
 
 The table gives each row of the specification over the three corners
 (tt 1.8 V 27 C, ss 1.62 V 0 C with high passives, ff 1.98 V 70 C with low
 passives). Every figure comes from one whole `make test` at commit
-f7f83f8, kept by `make record` in `runs/balpfm_table.md`,
-`runs/balpfm_values.csv` and `runs/balpfm_core_table.md`. "Extracted" means
-the four drawn leaves simulated from their extraction with the calibration
-source and counter as schematics; "model" means the real-number model with
-parameters from block runs of those same netlists at the corner.
+dbfe15f, kept by `make record` in `runs/balpfm_table.md`,
+`runs/balpfm_values.csv`, `runs/balpfm_channel_table.md` and
+`runs/balpfm_core_table.md`. "Extracted" means the six drawn leaves
+simulated from their extraction with the wiring between them from the core's
+and the channel's extraction; "extracted channel" means the channel
+extracted whole; "model" means the real-number model with parameters from
+block runs of those same netlists at the corner.
 
 | Row | Limit | Least | tt | Greatest | Source |
 |---|---|---|---|---|---|
 | Crossing to hold, 0.5 mV/ns (`trip_delay`) | at most 20 ns | 13.86 ns (ff_hot) | 14.73 ns | 15.81 ns (ss_cold) | extracted |
 | Crossing to hold, drawn core alone (`balpfm_core` `trip_delay`) | at most 20 ns | 13.90 ns (ff_hot) | 14.78 ns | 15.90 ns (ss_cold) | extracted core |
+| Conversion error at 100 nA, code 16, drawn channel (`balpfm_channel` `function`) | 16 % | -10.28 % (ss_cold) | -2.62 % | +3.17 % (ff_hot) | extracted channel |
+| Channel area (`channel_area`) | reported | | 16,434 um2 | | drawn channel |
 | Core area (`core_area`) | reported | | 3,719 um2 | | drawn core |
-| Conversion error at 100 nA, code 16 (`function_tt`, `function`) | 5 % at tt, 16 % | -10.85 % (ss_cold) | -3.26 % | +2.49 % (ff_hot) | extracted |
-| Power at 100 nA (`power`, `power_max`) | at most 20 uW | 8.00 uW (ss_cold) | 11.88 uW | 17.72 uW (ff_hot) | extracted |
-| Dark output at ff_hot, three starts (`dark`) | at most 20 pA | 1.38 pA | | 1.47 pA | extracted |
-| Comparator start-up (`startup`) | at most 10 us | 0.04 us (ff_hot) | 0.60 us | 0.60 us (tt) | extracted |
-| Gain error after trim, 8 samples a corner (`gain_error`) | 2 % | -1.01 % (ff_hot) | -0.56 to +0.48 % | +1.00 % (ss_cold) | model |
-| Gain error before trim, code 16 (`gain_error_untrimmed`) | reported | -10.86 % (ss_cold) | -3.36 % | +2.69 % (ff_hot) | model |
+| Conversion error at 100 nA, code 16 (`function_tt`, `function`) | 5 % at tt, 16 % | -10.84 % (ss_cold) | -3.27 % | +2.40 % (ff_hot) | extracted |
+| Power at 100 nA (`power`, `power_max`) | at most 20 uW | 8.12 uW (ss_cold) | 12.03 uW | 17.90 uW (ff_hot) | extracted |
+| Dark output at ff_hot, three starts (`dark`) | at most 20 pA | 1.38 pA | | 1.46 pA | extracted |
+| Comparator start-up (`startup`) | at most 10 us | 0.03 us (ff_hot) | 1.00 us | 1.00 us (tt) | extracted |
+| Gain error after trim, 8 samples a corner (`gain_error`) | 2 % | -0.64 % (ff_hot) | -0.61 to +0.35 % | +0.76 % (ss_cold, ff_hot) | model |
+| Gain error before trim, code 16 (`gain_error_untrimmed`) | reported | -10.86 % (ss_cold) | -3.38 % | +2.55 % (ff_hot) | model |
 | Error of reading, 2 nA to 200 nA (`reading_error`, stretch 3 %) | 5 % | -4.47 % (ss_cold) | -3.87 % | -3.33 % (ff_hot) | model |
-| Noise at 10 nA, a frame (`noise`, stretch 30 pA) | at most 50 pA | 3.93 pA (ss_cold) | 5.03 pA | 5.03 pA (tt) | model, comparator and kT/C parts estimated |
-| Model against transistors, trip period (`agreement`) | 1.5 % | -0.29 % (ff_hot) | -0.27 % | -0.10 % (ss_cold) | model and extracted |
-| Count charge at 1.62 V and 1.98 V against 1.8 V (`gain_supply`) | 1 % | | +0.83 % | | extracted, tt |
-| Photocharge kept, 2.17 to 197 nA (`photo_charge_range`) | 0.2 % | +0.015 % (ss_cold) | +0.038 % | +0.165 % (ff_hot, 2.17 nA) | extracted |
+| Noise at 10 nA, a frame (`noise`, stretch 30 pA) | at most 50 pA | 3.36 pA (ff_hot) | 5.09 pA | 5.09 pA (tt) | model, comparator and kT/C parts estimated |
+| Model against transistors, trip period (`agreement`) | 1.5 % | -0.29 % (ff_hot) | -0.25 % | -0.12 % (ss_cold) | model and extracted |
+| Count charge at 1.62 V and 1.98 V against 1.8 V (`gain_supply`) | 1 % | | +0.80 % | | extracted, tt |
+| Photocharge kept, 2.17 to 197 nA (`photo_charge_range`) | 0.2 % | +0.015 % (ss_cold) | +0.038 % | +0.168 % (ff_hot, 2.17 nA) | extracted |
+| Calibration sink against a tenth of iref (`mirror_accuracy`) | 0.2 % | +0.087 % (ss_cold) | +0.103 % | +0.119 % (ff_hot) | extracted |
 | Comparator offset, sigma of 100 samples (`comparator_offset`) | at most 2 mV | | 1.87 mV | | extracted |
-| Calibration mirror ratio, sigma of 100 samples (`mirror_ratio`) | at most 0.3 % | | 0.44 %, not met | | schematic |
+| Calibration mirror ratio, sigma of 100 samples (`mirror_ratio`) | at most 0.3 % | | 0.41 %, not met | | extracted |
 | Logic bench, reset test, flow (`logic_bench`, `logic_reset`, `flow_*`) | 0, 0, slack at least 0, 0 | | 0 failures, 0 unknown, setup 77.04 ns, hold 0.23 ns, 0 violations | | RTL, OpenROAD |
 
 `reading_error_stretch` (3 %) is printed as missed and gates nothing; the
 cause and the cures tried are in `doc/failures.rst`, entry 28. The open
 items are listed in `signoff/pending`: the calibration mirror's ratio
-sigma (row `mirror_ratio`, 0.44 % against 0.3 %), the start-up
-calibration's CPU time, the undrawn channel, and plan budgets kept in view.
+sigma (row `mirror_ratio`, 0.41 % against 0.3 %), the start-up
+calibration's CPU time, and plan budgets kept in view.
 
 ## 3. Ports
 
@@ -116,39 +122,58 @@ The channel's ports are listed below.
 
 ## 4. Layout
 
-The core is drawn in Magic from the kit's device generators, one Tcl script a
-leaf and one that places and wires the leaves (`layout/balpfm_core.tcl`).
-Each leaf is written flat into `build/mag/`, and the core holds the four as
-subcells. The direct-injection path and the capacitor bank share the bottom
-row, so `integ` joins them across a 3 um gap and climbs that gap on metal3
-to the comparator, which stands mirrored over the bank with its `inn` pin
-facing the gap. The one-shot runs along the top. `hold` climbs over the
-space left of the comparator and `rst_b` passes right of it, so neither runs
-near `integ`. Supplies leave the leaves' metal1 rails for two metal3 straps
-on the left.
+Every block is drawn in Magic by its own Tcl script in `layout/`: the five
+analog leaves from the kit's device generators, the counter from the kit's
+sky130_fd_sc_hd cells in one row, the core (`layout/balpfm_core.tcl`) and the
+channel (`layout/balpfm.tcl`). Each leaf is written flat into `build/mag/`,
+the core holds its four leaves as subcells, and the channel holds the core,
+the calibration source and the counter. `make` also writes the channel's GDS
+and a LEF (`build/mag/balpfm.gds`, `build/mag/balpfm.lef`); neither is
+committed.
 
-The leaves are listed below with the matching that each carries. The sizes
+In the core the direct-injection path and the capacitor bank share the
+bottom row, so `integ` joins them across a 3 um gap and climbs that gap on
+metal3 to the comparator, which stands mirrored over the bank. The one-shot
+runs along the top. In the channel the counter sits above the core and the
+calibration source below it, turned so that its ports face left. `pc` and
+`vbp` drop to it down a metal3 column left of the core, under the sequencer
+wires, which fan out upward first, so neither runs beside `gap`, `cal` or
+`clr`. The counter's outputs run along the gap under it to the right edge,
+and two metal3 straps carry the supplies up the left edge. The analog and
+sequencer inputs and `iref` are on the left edge, the references, trim bits,
+counts and `clr` on the right, and `vdd` and `vss` at the top.
+
+The blocks are listed below with the matching that each carries. The sizes
 are the bounding boxes of the layouts that `make` builds.
 
-| Leaf | Size (um) | Matching |
+| Block | Size (um) | Matching |
 |---|---|---|
+| `balpfm` | 112.6 x 145.9 | the three blocks below it, placed and wired |
+| `balpfm_core` | 62.1 x 59.9 | the four leaves below it |
+| `balpfm_calsrc` | 106.5 x 70.5 | PMOS units in rows with the output unit in the middle and dummy rows at the ends, each cascode at the end of its own row; turnaround stacks in rows diode, sink, sink, diode with dummy rows; 2 pF capacitor over the mirror |
+| `balpfm_counter` | 64.8 x 6.5 | one row of hd cells with tap cells at most 14 um apart |
 | `balpfm_di` | 12.74 x 14.08 | direct-injection NMOS, hold switch and dump each above its replica, same orientation and surroundings |
 | `balpfm_capbank` | 40.12 x 15.38 | main plate and trim plates in one row at equal spacing; plates painted from the MIM layers, bit 0 at the 1.0 um minimum; each plate's hold switch to `vrst` above its own switch |
 | `balpfm_comparator` | 34.09 x 28.85 | both input pairs ABBA in 2-finger units with end dummies; 16 high-poly bars with a dummy bar at each end; the bias reference gated by `vth` beside the P tail |
 | `balpfm_oneshot` | 53.97 x 8.50 | none; `vbp` kept between quiet nets |
 
-The core measures 3,719 um2 (row `core_area`, bounding box of the drawn
-core, `runs/balpfm_core_table.md`) and is shown below. The picture is made by `make plots`.
+The channel measures 16,434 um2 (row `channel_area`,
+`runs/balpfm_channel_table.md`) and the core 3,719 um2 (row `core_area`,
+`runs/balpfm_core_table.md`). The pictures are made by `make plots`.
 
-![balpfm_core](doc/balpfm_core.png)
+![balpfm](doc/balpfm.png)
 
-`signoff run signoff/balpfm_core.toml` checks the core with the kit's
-KLayout deck and Magic's full rules, matches it against the leaves' LVS
-netlists and `spice/balpfm_core.sp` with netgen, and simulates its
-extraction in `benches/core_trip.sp`. The wiring between the leaves, taken
-from that extraction by `make wireloads`, is the set of loads in
-`spice/balpfm_core.sp` and in the `trip` bench (integ 3.7 fF, hold 4.8 fF,
-rst_b 5.6 fF, trip 2.5 fF).
+`signoff run signoff/balpfm_channel.toml` checks the channel with the kit's
+KLayout deck and Magic's full rules, matches it with netgen against the six
+leaves' LVS netlists followed by `spice/balpfm_core.sp` and
+`spice/balpfm.sp`, checks its LEF, and converts 100 nA at code 16 on its
+extraction at each corner (`benches/channel_function.sp`).
+`signoff run signoff/balpfm_core.toml` does the same for the core with
+`benches/core_trip.sp`. The wiring between blocks, taken from these
+extractions by `make wireloads`, is the set of loads in
+`spice/balpfm_core.sp`, `spice/balpfm.sp` and the `trip` bench (integ
+3.7 fF, hold 4.8 fF, rst_b 5.6 fF, trip 2.5 fF, pc 0.8 fF in the core and
+3.1 fF in the channel, vbp 18.4 fF, cnt 2.4 fF).
 
 ## 5. Model, logic and decimator
 
@@ -206,8 +231,11 @@ is the row `comparator_offset`, at most 2 mV sigma. The calibration
 mirror's ratio (row `mirror_ratio`) is not met. Its error splits evenly
 between the PMOS units and the NMOS turnaround, and rotating the output
 unit and the turnaround in the gaps took it to 0.006 % in a development
-frame (`benches/dev_calsrc_rotation.sp`). Rotation is the topology taken
-for the drawn calibration source and is not built yet. The `trim_range`
+frame (`benches/dev_calsrc_rotation.sp`). Rotation needs a step clock and a
+frame-half signal that the calibration source's ports do not carry, a ring of
+standard cells and 26 switches, so the drawn source keeps the static mirror.
+Its drawing does not move the sigma, because each device's mismatch rests on
+its own size. The `trim_range`
 row takes its allowances from the two sigmas, 3 sigma each.
 
 The comparator's first-stage N tail is biased from its own `vb` node; its
@@ -239,6 +267,7 @@ Each record names the commit it ran from.
 | `make noise` | the comparator's `.noise` | `runs/comparator_noise.txt` |
 | `make calstep` | counts read against reset pulses at the calibration's maximum step, 20, 100 and 200 nA | `runs/calstep.txt`: no count lost or added from 5 ns to 50 ns |
 | `make calibrate` | the whole start-up calibration on transistors at tt, with the logic in d_cosim | `runs/calibrate.txt`: code 13 with `cal_fail` low and no count lost in 3,789 resets, 15,317 s of ngspice CPU against the 2 hours aimed at (open in `signoff/pending`); it ran from commit de4c408, before the comparator and bank repairs |
+| `make drawing` | count charge at codes 0, 16 and 31 and the power at 100 nA at each corner, with the calibration source and counter as schematics (`drawing-undrawn`) and on the extracted channel (`drawing-drawn`) | `runs/drawing_undrawn.txt`, `runs/drawing_drawn.txt` |
 | `make record` | copies every configuration's table and values after `make test`, the time of each bench and phase, and the model's nominal run at each corner | `runs/balpfm_table.md`, `runs/balpfm_values.csv`, `runs/balpfm_core_table.md`, `runs/balpfm_core_values.csv`, `runs/ci_times.txt`, `runs/model_tt.txt`, `runs/model_ss_cold.txt`, `runs/model_ff_hot.txt` |
 
 ## 8. Use
@@ -249,20 +278,23 @@ The main commands are:
     make run     # the channel converting 100 nA at tt, drawn leaves extracted
     make test    # pytest on the package and scripts, signoff run on every configuration, then the open items
 
-`make wireloads` prints the wiring between the leaves from the core's
-extraction, and `make plots` draws the core's picture and the datasheet's
+`make wireloads` prints the wiring between the blocks from the core's and
+the channel's extractions, and `make plots` draws the layouts' pictures and the datasheet's
 transfer and error curves from `runs/linearity.txt` (it needs matplotlib). The block benches
 `benches/dev_*.sp` are run by hand from the project root.
 
 The project needs these tools on the path: ngspice, xschem, Magic, netgen,
 KLayout, Icarus Verilog, OpenROAD with OpenROAD-flow-scripts in
-`$FLOW_HOME`, Yosys, GNU make, Python 3.11 with pytest, and the sign-off
-command `signoff`, with the SKY130 PDK under `$PDK_ROOT`. `.ci/run` installs
-pytest and runs `make test`. `signoff` judges every figure against the
-locked limits in `signoff/balpfm.limits.toml` and
-`signoff/balpfm_core.limits.toml`; the project writes no checks of its own.
-`signoff/balpfm_channel.limits.toml` is the locked copy for the drawn
-channel, which has no configuration yet.
+`$FLOW_HOME`, Yosys, GNU make, a Python 3.11 with `venv`, and the sign-off
+command `signoff`, with the SKY130 PDK under `$PDK_ROOT`. The system's
+`python3` may refuse `pip install`, so `make test` makes a virtual
+environment in `build/venv` from `python3.11` (`PYTHON_BASE`), installs
+pytest there, and runs the tests and the command benches with it.
+`.ci/run` finds a Python 3.11 and runs `make test`, which runs the three
+configurations side by side. `signoff` judges every figure against the
+locked limits in `signoff/balpfm.limits.toml`,
+`signoff/balpfm_core.limits.toml` and `signoff/balpfm_channel.limits.toml`;
+the project writes no checks of its own.
 Only a last line of `SIGNOFF PASS` is signed off. While items stand in
 `signoff/pending` the verdict is `SIGNOFF OPEN`.
 
