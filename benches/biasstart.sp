@@ -16,7 +16,8 @@ Vpc      pc       0        0.35
 * ----------------------------------------------------------------------------
 xcal     iref pc vbp vdd 0                                          balpfm_calsrc
 xos      0 0 0 vdd vbp hold rst_b cnt vdd 0                         balpfm_oneshot
-cwvbp    vbp      0        18.4f
+* the core's (1.2 fF) and the channel's (18.4 fF) wiring on vbp, make wireloads
+cwvbp    vbp      0        19.6f
 Chold    hold     0        10f
 Crst     rst_b    0        15f
 Ccnt     cnt      0        15f

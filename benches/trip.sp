@@ -58,8 +58,8 @@ cwhold   hold     0        4.8f
 cwrst    rst_b    0        5.6f
 cwtrip   trip     0        2.5f
 cwpc     pc       0        3.9f
-cwvbp    vbp      0        18.4f
-cwcnt    cnt      0        2.4f
+cwvbp    vbp      0        19.6f
+cwcnt    cnt      0        3.3f
 
 * The truncation error is held tight, as in the channel benches, so the
 * edge of hold is resolved where the one-shot makes it.

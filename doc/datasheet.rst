@@ -721,6 +721,8 @@ sub-integrations after one that settles, with the residue on ``integ``
 counted). The wiring that the channel adds between its blocks, from the
 same extraction (``make wireloads``), is the set of loads in
 ``spice/balpfm.sp``: ``pc`` 3.1 fF, ``vbp`` 18.4 fF and ``cnt`` 2.4 fF.
+The core's own wiring on the same nets, from the core's extraction, is in
+``spice/balpfm_core.sp``: ``pc`` 0.8 fF, ``vbp`` 1.2 fF and ``cnt`` 0.9 fF.
 
 The cost of the drawing is shown below: the count charge at codes 0, 16 and
 31 and the power at 100 nA, first with the calibration source and counter as

@@ -23,6 +23,8 @@ CORE_JOINS = {
     "trip":  [("balpfm_comparator", "trip"), ("balpfm_oneshot", "trip")],
     "pd":    [("balpfm_di", "pd")],
     "pc":    [("balpfm_di", "pc")],
+    "vbp":   [("balpfm_oneshot", "vbp")],
+    "cnt":   [("balpfm_oneshot", "cnt")],
 }
 
 CHANNEL_JOINS = {

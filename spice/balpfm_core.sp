@@ -21,5 +21,7 @@ cwrst    rst_b  vss  5.6f
 cwtrip   trip   vss  2.5f
 cwpd     pd     vss  0.6f
 cwpc     pc     vss  0.8f
+cwvbp    vbp    vss  1.2f
+cwcnt    cnt    vss  0.9f
 
 .ends balpfm_core

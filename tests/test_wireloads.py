@@ -20,14 +20,15 @@ class Wiring(unittest.TestCase):
 
     def test_known_loads(self):
         result = wireloads.wiring(CASES)
-        expected = {"integ": 4.0, "hold": 4.5, "rst_b": 0.5, "trip": 1.0, "pd": 0.5, "pc": 1.5}
+        expected = {"integ": 4.0, "hold": 4.5, "rst_b": 0.5, "trip": 1.0, "pd": 0.5, "pc": 1.5,
+                    "vbp": 1.0, "cnt": 0.75}
         for net, wire in expected.items():
             self.assertAlmostEqual(result[net][2], wire, places=6, msg=net)
         self.assertAlmostEqual(result["integ"][0], 12.0, places=6)
 
     def test_channel_loads(self):
         result = wireloads.wiring(CASES, "balpfm")
-        expected = {"pc": 3.5, "vbp": 3.5, "cnt": 1.5}
+        expected = {"pc": 3.5, "vbp": 2.0, "cnt": 0.5}
         for net, wire in expected.items():
             self.assertAlmostEqual(result[net][2], wire, places=6, msg=net)
         self.assertAlmostEqual(result["pc"][1], 3.5, places=6)

@@ -7,4 +7,6 @@ C3 pd vss 1f
 C4 pc vss 1.5f
 C5 rst_b vss 1f
 C6 trip vss 2f
+C7 vbp vss 1.5f
+C8 cnt vss 1f
 .ends

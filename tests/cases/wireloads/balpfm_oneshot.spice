@@ -2,4 +2,6 @@
 C0 hold vss 2f
 C1 trip vss 0.5f
 C2 rst_b vss 0.25f
+C3 vbp vss 0.5f
+C4 cnt vss 0.25f
 .ends

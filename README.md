@@ -172,8 +172,8 @@ extraction at each corner (`benches/channel_function.sp`).
 `benches/core_trip.sp`. The wiring between blocks, taken from these
 extractions by `make wireloads`, is the set of loads in
 `spice/balpfm_core.sp`, `spice/balpfm.sp` and the `trip` bench (integ
-3.7 fF, hold 4.8 fF, rst_b 5.6 fF, trip 2.5 fF, pc 0.8 fF in the core and
-3.1 fF in the channel, vbp 18.4 fF, cnt 2.4 fF).
+3.7 fF, hold 4.8 fF, rst_b 5.6 fF, trip 2.5 fF; pc 0.8 fF in the core and
+3.1 fF in the channel, vbp 1.2 fF and 18.4 fF, cnt 0.9 fF and 2.4 fF).
 
 ## 5. Model, logic and decimator
 
