@@ -55,7 +55,8 @@ Ccnt     cnt      0        5f
 
 * as in countcharge.sp: the one-shot's latch needs the tight truncation
 * error, and no counter is read, so 5 ns steps serve
-.option trtol=1 chgtol=1e-17
+* KLU solves the matrix, which takes less CPU
+.option trtol=1 chgtol=1e-17 klu
 
 .control
 set num_threads=1

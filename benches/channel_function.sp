@@ -71,18 +71,19 @@ Bread    reading  0        v = v(count0) + 2*v(count1) + 4*v(count2) + 8*v(count
 Breset   resetting 0       v = (v(vdd) - v(xdut.xcore.rst_b))/v(vdd)
 
 * The truncation error is held tight, down to the charge of a flip-flop's
-* inner node, and steps are held to 1 ns. With the defaults (trtol 7, chgtol
+* inner node, and steps are held to 2 ns. With the defaults (trtol 7, chgtol
 * 1e-14), or with 5 ns steps at ss_cold, a clock edge that the circuit makes
 * itself can fall inside one step, and the counter's latches settle in the
-* wrong state.
-.option trtol=1 chgtol=1e-17
+* wrong state; 2 ns steps read every count at the three corners, as 1 ns
+* steps did. KLU solves the matrix, for about a fifth less CPU.
+.option trtol=1 chgtol=1e-17 klu
 
 * ----------------------------------------------------------------------------
 * Counts read in each gap, 500 ns in; sub-integration 1 settles and the
 * next three are measured, with the residue on integ counted
 * ----------------------------------------------------------------------------
 .control
-tran 1n 40u
+tran 2n 40u
 let vsup  = v(vdd)[0]
 let iph_a = @ipd[dc]
 let counts = 0

@@ -67,7 +67,8 @@ Cload4   count4   0        5f
 * inner node. With the defaults (trtol 7, chgtol 1e-14) an edge that the
 * circuit makes itself can fall inside one step, and the one-shot's latch
 * settles in the wrong state. Counts are not read here, so 5 ns steps serve.
-.option trtol=1 chgtol=1e-17
+* KLU solves the matrix, which takes less CPU
+.option trtol=1 chgtol=1e-17 klu
 
 * ----------------------------------------------------------------------------
 * Period of five resets after the start has settled, at each code

@@ -19,7 +19,8 @@ balpfm dark: output with no photocurrent, from three starting levels
 * inner node. With the defaults (trtol 7, chgtol 1e-14) a clock edge that the
 * circuit makes itself can fall inside one step, and the latches
 * settle in the wrong state.
-.option trtol=1 chgtol=1e-17
+* KLU solves the matrix, which takes less CPU
+.option trtol=1 chgtol=1e-17 klu
 .param vstart = 0.80
 
 * ----------------------------------------------------------------------------

@@ -42,6 +42,7 @@ TOP_POINTS      = 12
 TOP_LOW_NA      = 161.29
 TOP_HIGH_NA     = 199.73
 SWEEP_FRAMES    = 34
+SWEEP_RUNS      = 4
 COUNTS_NEEDED   = 2000
 BATCH           = 4
 STDERR_MAX_PCT  = 0.2
@@ -213,14 +214,14 @@ def finish_icarus(folder, process, segments):
     return summary
 
 
-def run_icarus(jobs):
-    """Run (folder, params, untrimmed, segments) jobs, two at a time."""
+def run_icarus(jobs, at_once=2):
+    """Run (folder, params, untrimmed, segments) jobs, at_once at a time."""
     results = {}
     waiting = list(jobs)
     running = []
     try:
         while waiting or running:
-            while waiting and len(running) < 2:
+            while waiting and len(running) < at_once:
                 folder, params, untrimmed, segments = waiting.pop(0)
                 running.append((folder, segments, start_icarus(folder, params, untrimmed, segments)))
             folder, segments, process = running.pop(0)
@@ -283,23 +284,26 @@ def main():
     for name, value in params.items():
         print(f"# {name} {value:.6g}")
 
-    # Two runs share the sweep, each calibrating with the same seed; the
-    # second also carries the noise segments.
+    # The sweep is dealt over SWEEP_RUNS runs and the noise has a run of its
+    # own, each calibrating with the same seed, so that the nominal run's
+    # parts go side by side; the gain band leads the first run.
     gain = [(current, GAIN_FRAMES, 7) for current in GAIN_BAND_NA]
     untrimmed_point = [(GAIN_NA, GAIN_FRAMES, 7)]
     currents = sweep_currents()
-    first = [(current, sweep_frames(current), 7) for current in currents[0::2]]
-    second = [(current, sweep_frames(current), 7) for current in currents[1::2]]
+    dealt = [currents[n::SWEEP_RUNS] for n in range(SWEEP_RUNS)]
+    sweeps = [[(current, sweep_frames(current), 7) for current in part] for part in dealt]
     noise = [(NOISE_NA, NOISE_FRAMES, 7)]
     noise += [(current, NOISE_FRAMES, mask) for current in NOISE_PART_NA
               for mask in NOISE_PARTS.values()]
     if sample:
         jobs = [(folder / "trimmed", params, False, gain)]
     else:
-        jobs = [(folder / "trimmed", params, False, gain + first),
-                (folder / "trimmed_2", params, False, second + noise),
-                (folder / "untrimmed", params, True, untrimmed_point)]
-    results = run_icarus(jobs)
+        jobs = [(folder / "trimmed", params, False, gain + sweeps[0])]
+        jobs += [(folder / f"trimmed_{n + 1}", params, False, sweeps[n])
+                 for n in range(1, SWEEP_RUNS)]
+        jobs += [(folder / "noise", params, False, noise),
+                 (folder / "untrimmed", params, True, untrimmed_point)]
+    results = run_icarus(jobs, at_once=len(jobs))
 
     trimmed = results["trimmed"]
     print(f"trim_code = {trimmed['trim_code']}")
@@ -320,13 +324,15 @@ def main():
     if sample:
         return
 
-    second_run = results["trimmed_2"]
-    if second_run["trim_code"] != trimmed["trim_code"]:
-        fail(f"the two calibrations ended on codes {trimmed['trim_code']} and "
-             f"{second_run['trim_code']}")
-    paths = dict(zip(currents[0::2], trimmed["segments"][len(gain):]))
-    paths.update(zip(currents[1::2], second_run["segments"][:len(second)]))
-    noise_paths = second_run["segments"][len(second):]
+    runs = [trimmed] + [results[f"trimmed_{n + 1}"] for n in range(1, SWEEP_RUNS)]
+    runs.append(results["noise"])
+    codes = sorted({run["trim_code"] for run in runs})
+    if len(codes) != 1:
+        fail(f"the calibrations of one seed ended on codes {codes}")
+    paths = dict(zip(dealt[0], trimmed["segments"][len(gain):]))
+    for n in range(1, SWEEP_RUNS):
+        paths.update(zip(dealt[n], runs[n]["segments"]))
+    noise_paths = results["noise"]["segments"]
 
     # error of reading
     print("# sweep: current_na reading_na error_pct stderr_pct frames (noise on)")

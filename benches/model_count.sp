@@ -54,7 +54,8 @@ Vsink    pcs      pc       0
 Ccnt     cnt      0        5f
 
 * as in countcharge.sp: the one-shot's latch needs the tight truncation error
-.option trtol=1 chgtol=1e-17
+* KLU solves the matrix, which takes less CPU
+.option trtol=1 chgtol=1e-17 klu
 
 .control
 set num_threads=1

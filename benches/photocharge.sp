@@ -65,7 +65,8 @@ Ccnt     cnt      0        10f
 
 * The one-shot's latch needs the tight truncation error; no counter is
 * read, so 5 ns steps serve
-.option trtol=1 chgtol=1e-17
+* KLU solves the matrix, which takes less CPU
+.option trtol=1 chgtol=1e-17 klu
 
 * The default gmin of 1e-12 S puts about 1 pA on every junction, 0.09 % of
 * 2 nA in this core, so it is lowered as in the dark bench

@@ -64,7 +64,8 @@ Cload3   count3   0        5f
 Cload4   count4   0        5f
 
 * truncation error held as in the count-charge bench
-.option trtol=1 chgtol=1e-17
+* KLU solves the matrix, which takes less CPU
+.option trtol=1 chgtol=1e-17 klu
 
 * ----------------------------------------------------------------------------
 * Period of five resets after the start has settled, at each supply
