@@ -254,3 +254,4 @@ C {devices/lab_pin.sym} 1680 -80 0 1 {name=lhb4 sig_type=std_logic lab=vss}
 N 1640 -50 1640 -30 {lab=vrst}
 C {devices/lab_pin.sym} 1640 -30 0 1 {name=lhs4 sig_type=std_logic lab=vrst}
 T {off plates held at vrst, gate at vss while the bit is on} 560 -20 0 0 0.2 0.2 {}
+T {0.42/0.35 LVT, as the trim switches: about 67 kOhm with its source at vrst (tt) holds the largest plate, about 90 fF, with a 6 ns time constant, far inside a gap, and a minimum junction loads the plate least} 560 0 0 0 0.2 0.2 {}
