@@ -49,27 +49,7 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-proc square {layer x y half} {
-    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-}
-
-proc via1 {x y} {
-    rect metal1 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
-    rect metal2 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
-    square via1 $x $y 0.13
-}
-
-proc via2 {x y} {
-    rect metal2 [expr {$x - 0.185}] [expr {$y - 0.14}] [expr {$x + 0.185}] [expr {$y + 0.14}]
-    square metal3 $x $y 0.165
-    square via2 $x $y 0.14
-}
-
-proc via3 {x y} {
-    rect metal3 [expr {$x - 0.19}] [expr {$y - 0.16}] [expr {$x + 0.19}] [expr {$y + 0.16}]
-    square metal4 $x $y 0.165
-    square via3 $x $y 0.16
-}
+source [file join [file dirname [info script]] leaf_vias.tcl]
 
 # landing of a metal4 top plate lead: metal3 island, via3 above, via2 below
 proc island {x y} {

@@ -1,0 +1,30 @@
+# ============================================================================
+# leaf_vias.tcl: via stacks of the capacitor bank and the calibration source
+# ============================================================================
+#
+# Sourced after the script's own rect, which paints in um. Enclosures, along
+# x then y: metal1 and metal2 0.03 and 0 around via1 (0.26), metal2 0.045
+# and 0 and metal3 0.025 around via2 (0.28), metal3 0.03 and 0 and metal4
+# 0.005 around via3 (0.32).
+
+proc square {layer x y half} {
+    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+proc via1 {x y} {
+    rect metal1 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
+    rect metal2 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
+    square via1 $x $y 0.13
+}
+
+proc via2 {x y} {
+    rect metal2 [expr {$x - 0.185}] [expr {$y - 0.14}] [expr {$x + 0.185}] [expr {$y + 0.14}]
+    square metal3 $x $y 0.165
+    square via2 $x $y 0.14
+}
+
+proc via3 {x y} {
+    rect metal3 [expr {$x - 0.19}] [expr {$y - 0.16}] [expr {$x + 0.19}] [expr {$y + 0.16}]
+    square metal4 $x $y 0.165
+    square via3 $x $y 0.16
+}
