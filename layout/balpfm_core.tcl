@@ -33,20 +33,6 @@ proc via3 {x y} {
     square via3 $x $y 0.16
 }
 
-# pins of a leaf, read from its .mag file: name -> {x1 y1 x2 y2} in um
-proc read_pins {cell} {
-    set file [open $cell.mag]
-    set text [read $file]
-    close $file
-    set pins [dict create]
-    foreach {all layer x1 y1 x2 y2 name} [regexp -all -inline -line \
-            {^rlabel (\S+) (-?\d+) (-?\d+) (-?\d+) (-?\d+) \d+ (\S+)$} $text] {
-        dict set pins $name [list [expr {$x1 / 200.0}] [expr {$y1 / 200.0}] \
-            [expr {$x2 / 200.0}] [expr {$y2 / 200.0}]]
-    }
-    return $pins
-}
-
 proc cell_size {cell} {
     load $cell
     select top cell
@@ -58,7 +44,7 @@ proc cell_size {cell} {
 proc pin {leaf name} {
     global place
     lassign [dict get $place $leaf] x0 y0 width flip
-    lassign [dict get $place $leaf:pins $name] x1 y1 x2 y2
+    lassign [dict get $place $leaf:pins $name] - x1 y1 x2 y2
     if {$flip} {
         set nx1 [expr {$x0 + $width - $x2}]
         set nx2 [expr {$x0 + $width - $x1}]

@@ -32,3 +32,17 @@ proc via2 {x y} {
     square metal3 $x $y 0.185
     square via2 $x $y 0.14
 }
+
+# pins of a block, read from its .mag file: name -> {layer x1 y1 x2 y2} in um
+proc read_pins {cell} {
+    set file [open $cell.mag]
+    set text [read $file]
+    close $file
+    set pins [dict create]
+    foreach {all layer x1 y1 x2 y2 name} [regexp -all -inline -line \
+            {^[rf]label (\S+) (?:s )?(-?\d+) (-?\d+) (-?\d+) (-?\d+) \d+ (\S+)$} $text] {
+        dict set pins $name [list $layer [expr {$x1 / 200.0}] [expr {$y1 / 200.0}] \
+            [expr {$x2 / 200.0}] [expr {$y2 / 200.0}]]
+    }
+    return $pins
+}
