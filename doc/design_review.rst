@@ -191,19 +191,21 @@ core, the model and the logic.
      - serious
      - The one-shot's slip (trigger gates on ``blank`` instead of
        ``blank_b``) is a patch to its layout script, caught by LVS of the
-       core. The circuit fault is an open input unit of the calibration
-       mirror, a schematic that stays undrawn, caught by
-       ``mirror_accuracy``.
-     - The faults of both configurations in one whole ``make test``.
+       core. With the calibration source drawn, its two circuit faults are
+       patches to its layout script too: an open input unit of the mirror
+       (``calsrc_unit_open``) and a sink drawn wider than its diode
+       (``calsrc_sink_width``), both caught by LVS of the channel.
+     - The faults of the three configurations in one whole ``make test``.
    * - 12
      - A model fault that only ``gain_error`` catches costs 24 model runs
        and pushes CI past 30 minutes.
      - serious
      - The model-moving fault aims at ``reading_error``.
-     - The fault ``calsrc_sink_width`` (the calibration sink's top
-       segment at twice its width, +16 % on the calibration current) is
-       caught by ``reading_error``; the time of the faults phase of one
-       whole ``make test`` is in ``runs/ci_times.txt``.
+     - The fault ``calsrc_sink_width`` (the sink rows of the calibration
+       source's turnaround drawn 0.2 um wider than its diode rows, about
+       5 % on the calibration current) is caught by ``reading_error`` on
+       the extracted leaf; the time of the faults phase of one whole
+       ``make test`` is in ``runs/ci_times.txt``.
    * - 13
      - The kit's MIM generator clamps a plate below 2.0 um to 2.0 um, so
        trim bits 0 and 1 fail LVS or make the bank non-monotonic.
@@ -357,9 +359,14 @@ that covers each.
      - Once the calibration source is drawn, the circuit faults patched
        into its schematic reach no simulation.
      - serious, for the drawing stage
-     - Not yet covered: the faults move with the drawing of the
-       calibration source.
-     - Listed as ``channel_drawing`` in ``signoff/pending``.
+     - The faults moved with the drawing into the calibration source's
+       layout script, where LVS of the channel catches both and
+       ``reading_error`` catches the wider sink by its effect on the
+       reading; a third patch leaves out a via of ``vbp`` in the
+       channel's layout.
+     - ``calsrc_unit_open``, ``calsrc_sink_width_lvs`` and
+       ``channel_vbp_open`` in ``signoff/balpfm_channel.toml``,
+       ``calsrc_sink_width`` in ``signoff/balpfm.toml``.
 
 The review also found that ``flow/flow.sh`` did not look at unconstrained
 paths. The timing script now counts unconstrained endpoints at both
