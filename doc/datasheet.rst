@@ -726,10 +726,14 @@ The core's own wiring on the same nets, from the core's extraction, is in
 
 The cost of the drawing is shown below: the count charge at codes 0, 16 and
 31 and the power at 100 nA, first with the calibration source and counter as
-schematics and the channel's wire loads estimated (``make drawing-undrawn``,
-``runs/drawing_undrawn.txt``), then on the extracted channel
-(``make drawing-drawn``, ``runs/drawing_drawn.txt``). Both runs use the same
-benches (``benches/countcharge.sp`` and ``benches/channel_function.sp``).
+schematics (``make drawing-undrawn``, ``runs/drawing_undrawn.txt``), then on
+the extracted channel (``make drawing-drawn``, ``runs/drawing_drawn.txt``),
+both at commit 3b8347c. Both runs use the same benches
+(``benches/countcharge.sp`` and ``benches/channel_function.sp``). The first
+keeps the wire loads estimated inside the two schematics and takes the
+channel's wiring from ``spice/balpfm.sp``, which holds the extracted loads,
+so the comparison shows the drawing of the two leaves and the extraction of
+the channel as a whole against its SPICE assembly.
 
 Each cell gives the figure with the two blocks as schematics, then on the
 extracted channel, and the change.
@@ -744,23 +748,24 @@ extracted channel, and the change.
      - Code 31 (fC)
      - Power (uW)
    * - tt
-     - 95.12 / 94.41 (-0.7 %)
+     - 95.11 / 94.41 (-0.7 %)
      - 123.78 / 123.07 (-0.6 %)
      - 150.13 / 149.49 (-0.4 %)
-     - 11.88 / 12.08 (+1.7 %)
+     - 11.87 / 12.07 (+1.7 %)
    * - ss_cold
      - 102.03 / 101.30 (-0.7 %)
-     - 134.19 / 133.52 (-0.5 %)
-     - 164.16 / 163.56 (-0.4 %)
-     - 8.00 / 8.26 (+3.2 %)
+     - 134.20 / 133.52 (-0.5 %)
+     - 164.17 / 163.56 (-0.4 %)
+     - 8.00 / 8.20 (+2.5 %)
    * - ff_hot
-     - 91.43 / 90.73 (-0.8 %)
-     - 116.62 / 115.94 (-0.6 %)
-     - 139.61 / 139.00 (-0.4 %)
-     - 17.70 / 17.98 (+1.6 %)
+     - 91.39 / 90.73 (-0.7 %)
+     - 116.58 / 115.94 (-0.5 %)
+     - 139.57 / 139.00 (-0.4 %)
+     - 17.72 / 17.98 (+1.5 %)
 
-The drawing lowers the count charge by 0.4 % to 0.8 %, less than one trim
-LSB (1.4 % to 1.6 %), and raises the power by 1.6 % to 3.2 %. The two runs
-differ in the calibration source's and the counter's netlists and in the
-channel's wiring on ``pc``, ``vbp`` and ``cnt`` (estimated 10, 10 and 5 fF
-against 3.1, 18.4 and 2.4 fF extracted); their shares were not separated.
+The drawing lowers the count charge by 0.4 % to 0.7 %, less than one trim
+LSB (1.4 % to 1.6 %), and raises the power by 1.5 % to 2.5 %. Before the
+channel was drawn, ``spice/balpfm.sp`` carried estimates of 10, 10 and 5 fF
+on ``pc``, ``vbp`` and ``cnt`` (commit f8200b8), against 3.1, 18.4 and
+2.4 fF extracted; the run with the two leaves as schematics was not repeated
+with those estimates.
