@@ -136,7 +136,7 @@ of the power figure.
 ==========
 
 The table gives each row of the specification at the three corners. The
-figures come from one whole ``make test`` at commit dbfe15f (``signoff run``
+figures come from one whole ``make test`` at commit 098d07a (``signoff run``
 on the three configurations), whose tables and values are kept in
 ``runs/balpfm_table.md``, ``runs/balpfm_values.csv``,
 ``runs/balpfm_channel_table.md`` and ``runs/balpfm_core_table.md``. The
@@ -171,26 +171,26 @@ corner.
    * - Conversion error at 100 nA, code 16
      - +-5 % (tt), +-16 %
      - -3.27 %
-     - -10.84 %
+     - -10.85 %
      - +2.40 %
      - channel
    * - Conversion error at 100 nA, code 16, short run
      - +-16 %
-     - -2.63 %
-     - -10.28 %
-     - +3.17 %
+     - -2.62 %
+     - -10.30 %
+     - +3.16 %
      - extracted channel
    * - Power at 100 nA
      - <= 20 uW
-     - 12.03 uW
-     - 8.12 uW
-     - 17.90 uW
+     - 12.04 uW
+     - 8.13 uW
+     - 17.91 uW
      - channel
    * - Dark output, three starts
      - <= 20 pA (ff_hot)
      - 
      - 
-     - 1.38 to 1.46 pA
+     - 1.37 to 1.47 pA
      - channel
    * - Comparator start-up
      - <= 10 us
@@ -202,7 +202,7 @@ corner.
      - +-2 %
      - -0.61 to +0.35 %
      - -0.48 to +0.76 %
-     - -0.64 to +0.76 %
+     - -0.64 to +0.77 %
      - model
    * - Gain error before trim, code 16 (reported)
      - 
@@ -218,9 +218,9 @@ corner.
      - model
    * - Noise at 10 nA, rms a frame
      - <= 50 pA (30 pA stretch)
-     - 5.09 pA
-     - 4.15 pA
-     - 3.36 pA
+     - 4.94 pA
+     - 4.38 pA
+     - 3.54 pA
      - model
    * - Model against transistors, mean trip period
      - +-1.5 %
@@ -265,15 +265,15 @@ below with the same sources.
      - channel
    * - Photodiode path charge against 8.0 pC at 100 nA
      - +-0.2 %
-     - +0.049 %
+     - +0.048 %
      - -0.052 %
-     - -0.064 %
+     - -0.061 %
      - channel
    * - Photocharge kept, worst of 2.17, 21.3, 63.7 and 197 nA
      - +-0.2 %
      - +0.038 %
      - +0.015 %
-     - +0.168 %
+     - +0.167 %
      - channel
    * - Trim range left after 3-sigma allowances
      - >= 0
@@ -283,9 +283,9 @@ below with the same sources.
      - channel
    * - Power at 100 nA at every corner
      - <= 20 uW
-     - 12.03 uW
-     - 8.12 uW
-     - 17.90 uW
+     - 12.04 uW
+     - 8.13 uW
+     - 17.91 uW
      - channel
    * - Count charge at 1.62 V and 1.98 V against 1.8 V, code 16
      - +-1 %
@@ -313,7 +313,7 @@ below with the same sources.
      - channel
    * - Calibration sink and ``vbp`` within 1 % after power-up
      - <= 320 us
-     - 20.4 / 30.0 us
+     - 20.5 / 30.0 us
      - 24.4 / 28.7 us
      - 18.0 / 33.0 us
      - channel
@@ -322,7 +322,7 @@ The mirror ratio row is not met. Its three attempts are recorded in
 ``doc/failures.rst``, entries 15 and 26, and the drawn source's figure in
 entry 40. The model carries each sample's
 own mirror ratio, so the gain error above includes it. The photocharge at
-ff_hot reads +0.168 % at 2.17 nA, where the junction leakage at 70 C adds
+ff_hot reads +0.167 % at 2.17 nA, where the junction leakage at 70 C adds
 to the charge returned.
 
 5. Transfer curve and error of reading
@@ -398,7 +398,7 @@ quadrature to the total, and at 47.3 nA the noise breaks up a limit cycle
 of the counts, so the total is below the pattern alone.
 
 The parts are separate runs with their own noise draws, so their "all
-sources" column differs from the row's figure (5.03 pA at 10 nA).
+sources" column differs from the row's figure (4.94 pA at 10 nA).
 
 .. list-table::
    :header-rows: 1
@@ -411,23 +411,23 @@ sources" column differs from the row's figure (5.03 pA at 10 nA).
      - Comparator (estimate)
      - None (quantization)
    * - 3.17 nA
-     - 2.45 pA
-     - 2.26 pA
-     - 2.79 pA
-     - 2.71 pA
-     - 2.26 pA
+     - 2.92 pA
+     - 2.32 pA
+     - 2.19 pA
+     - 2.39 pA
+     - 2.32 pA
    * - 10 nA
-     - 4.62 pA
-     - 4.36 pA
-     - 2.71 pA
-     - 2.79 pA
-     - 3.03 pA
+     - 4.59 pA
+     - 5.36 pA
+     - 3.33 pA
+     - 4.13 pA
+     - 3.40 pA
    * - 47.3 nA
-     - 14.47 pA
-     - 14.31 pA
-     - 17.83 pA
-     - 17.93 pA
-     - 18.21 pA
+     - 12.64 pA
+     - 11.62 pA
+     - 16.03 pA
+     - 16.86 pA
+     - 16.13 pA
 
 The comparator's input-referred noise used by the model is its ``.noise``
 output on the extracted comparator at each corner; on the schematic at tt
@@ -457,8 +457,8 @@ frames later. Each trial lasts 65 sub-integrations, and the whole
 calibration 7 x 650 us.
 
 The model, under the same logic, lands on the codes below in the ``make
-test`` at commit dbfe15f. They follow the count charges of the transistor
-channel at code 16 (123.8 fC at tt, 134.2 fC at ss_cold and 116.6 fC at
+test`` at commit 098d07a. They follow the count charges of the transistor
+channel at code 16 (123.8 fC at tt, 134.2 fC at ss_cold and 116.8 fC at
 ff_hot in the ``countcharge`` runs of the repaired core).
 
 .. list-table::
@@ -623,8 +623,9 @@ nets stay inside the calibration source. The counter's
 outputs and ``clr`` run along the gap under the counter on metal4 to the right
 edge. Two metal3 straps, 1 um wide, carry ``vdd`` and ``vss`` up the left edge,
 and every block's rails reach them. On the extracted channel at 100 nA the
-supply current peaks at 0.50 mA (tt) and is 15 uA rms at most (ff_hot), in
-the channel's ``function`` bench. A 1 um metal3 strap is rated 6.8 mA
+supply current peaks at 0.49 mA at most (ff_hot) and is 15.2 uA rms at
+most (ff_hot), in the channel's ``function`` bench of the same ``make
+test``. A 1 um metal3 strap is rated 6.8 mA
 average and 14.9 mA rms at 90 C by the kit's technology LEF, and each via
 of the rail connections 0.29 mA average or more, far above the channel's
 average of 10 uA at most.

@@ -471,3 +471,19 @@ runs named are schematic runs of the channel or of one block.
     alone sets the time, about 200 CPU-minutes on eight cores followed by
     its faults (4 to 5 minutes on three cores), so the margin under 30
     minutes rests on the machine's speed.
+
+    The CPU was then cut with every check kept. The benches that simulate
+    the channel on transistors solve with KLU. The two function benches
+    hold 2 ns steps instead of 1 ns; at the three corners they read every
+    count (``counts_read`` 0) and moved the extracted channel's conversion
+    error by at most 0.02 %. The model's nominal run deals its sweep over
+    four runs and gives the noise a run of its own, each calibrating with
+    the same seed, so the faults phase, which reruns that bench at the
+    three corners, waits less. In development runs of ``signoff sim`` side
+    by side with others on the channel of commit f7fb0f2 (not kept), the
+    channel's bench at tt took 244 s at 1 ns, 206 s at 2 ns and 159 s at
+    2 ns with KLU, and the converter's function bench at tt 485 s at 1 ns
+    with KLU and 403 s at 2 ns with KLU. The whole run then took
+    1,417 s on a clean clone of commit 098d07a, timed around ``.ci/run`` by
+    the shell; its converter configuration took 1,217 s for its rows and
+    188 s for its faults (``runs/ci_times.txt``).

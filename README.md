@@ -63,7 +63,7 @@ leaf, the core and the channel are drawn in Magic by the scripts in
 The table gives each row of the specification over the three corners
 (tt 1.8 V 27 C, ss 1.62 V 0 C with high passives, ff 1.98 V 70 C with low
 passives). Every figure comes from one whole `make test` at commit
-dbfe15f, kept by `make record` in `runs/balpfm_table.md`,
+098d07a, kept by `make record` in `runs/balpfm_table.md`,
 `runs/balpfm_values.csv`, `runs/balpfm_channel_table.md` and
 `runs/balpfm_core_table.md`. "Extracted" means the six drawn leaves
 simulated from their extraction with the wiring between them from the core's
@@ -75,20 +75,20 @@ block runs of those same netlists at the corner.
 |---|---|---|---|---|---|
 | Crossing to hold, 0.5 mV/ns (`trip_delay`) | at most 20 ns | 13.86 ns (ff_hot) | 14.73 ns | 15.81 ns (ss_cold) | extracted |
 | Crossing to hold, drawn core alone (`balpfm_core` `trip_delay`) | at most 20 ns | 13.90 ns (ff_hot) | 14.78 ns | 15.90 ns (ss_cold) | extracted core |
-| Conversion error at 100 nA, code 16, drawn channel (`balpfm_channel` `function`) | 16 % | -10.28 % (ss_cold) | -2.62 % | +3.17 % (ff_hot) | extracted channel |
+| Conversion error at 100 nA, code 16, drawn channel (`balpfm_channel` `function`) | 16 % | -10.30 % (ss_cold) | -2.62 % | +3.16 % (ff_hot) | extracted channel |
 | Channel area (`channel_area`) | reported | | 16,434 um2 | | drawn channel |
 | Core area (`core_area`) | reported | | 3,719 um2 | | drawn core |
-| Conversion error at 100 nA, code 16 (`function_tt`, `function`) | 5 % at tt, 16 % | -10.84 % (ss_cold) | -3.27 % | +2.40 % (ff_hot) | extracted |
-| Power at 100 nA (`power`, `power_max`) | at most 20 uW | 8.12 uW (ss_cold) | 12.03 uW | 17.90 uW (ff_hot) | extracted |
-| Dark output at ff_hot, three starts (`dark`) | at most 20 pA | 1.38 pA | | 1.46 pA | extracted |
+| Conversion error at 100 nA, code 16 (`function_tt`, `function`) | 5 % at tt, 16 % | -10.85 % (ss_cold) | -3.27 % | +2.40 % (ff_hot) | extracted |
+| Power at 100 nA (`power`, `power_max`) | at most 20 uW | 8.13 uW (ss_cold) | 12.04 uW | 17.91 uW (ff_hot) | extracted |
+| Dark output at ff_hot, three starts (`dark`) | at most 20 pA | 1.37 pA | | 1.47 pA | extracted |
 | Comparator start-up (`startup`) | at most 10 us | 0.03 us (ff_hot) | 1.00 us | 1.00 us (tt) | extracted |
-| Gain error after trim, 8 samples a corner (`gain_error`) | 2 % | -0.64 % (ff_hot) | -0.61 to +0.35 % | +0.76 % (ss_cold, ff_hot) | model |
+| Gain error after trim, 8 samples a corner (`gain_error`) | 2 % | -0.64 % (ff_hot) | -0.61 to +0.35 % | +0.77 % (ff_hot) | model |
 | Gain error before trim, code 16 (`gain_error_untrimmed`) | reported | -10.86 % (ss_cold) | -3.38 % | +2.55 % (ff_hot) | model |
 | Error of reading, 2 nA to 200 nA (`reading_error`, stretch 3 %) | 5 % | -4.47 % (ss_cold) | -3.87 % | -3.33 % (ff_hot) | model |
-| Noise at 10 nA, a frame (`noise`, stretch 30 pA) | at most 50 pA | 3.36 pA (ff_hot) | 5.09 pA | 5.09 pA (tt) | model, comparator and kT/C parts estimated |
+| Noise at 10 nA, a frame (`noise`, stretch 30 pA) | at most 50 pA | 3.54 pA (ff_hot) | 4.94 pA | 4.94 pA (tt) | model, comparator and kT/C parts estimated |
 | Model against transistors, trip period (`agreement`) | 1.5 % | -0.29 % (ff_hot) | -0.25 % | -0.12 % (ss_cold) | model and extracted |
 | Count charge at 1.62 V and 1.98 V against 1.8 V (`gain_supply`) | 1 % | | +0.80 % | | extracted, tt |
-| Photocharge kept, 2.17 to 197 nA (`photo_charge_range`) | 0.2 % | +0.015 % (ss_cold) | +0.038 % | +0.168 % (ff_hot, 2.17 nA) | extracted |
+| Photocharge kept, 2.17 to 197 nA (`photo_charge_range`) | 0.2 % | +0.015 % (ss_cold) | +0.038 % | +0.167 % (ff_hot, 2.17 nA) | extracted |
 | Calibration sink against a tenth of iref (`mirror_accuracy`) | 0.2 % | +0.087 % (ss_cold) | +0.103 % | +0.119 % (ff_hot) | extracted |
 | Comparator offset, sigma of 100 samples (`comparator_offset`) | at most 2 mV | | 1.87 mV | | extracted |
 | Calibration mirror ratio, sigma of 100 samples (`mirror_ratio`) | at most 0.3 % | | 0.41 %, not met | | extracted |
@@ -291,7 +291,9 @@ command `signoff`, with the SKY130 PDK under `$PDK_ROOT`. The system's
 environment in `build/venv` from `python3.11` (`PYTHON_BASE`), installs
 pytest there, and runs the tests and the command benches with it.
 `.ci/run` finds a Python 3.11 and runs `make test`, which runs the three
-configurations side by side. `signoff` judges every figure against the
+configurations side by side; on a clean clone of commit 098d07a with an
+empty HOME it took 1,417 s on eight cores, timed around `.ci/run` by the
+shell (the phases and benches are in `runs/ci_times.txt`). `signoff` judges every figure against the
 locked limits in `signoff/balpfm.limits.toml`,
 `signoff/balpfm_core.limits.toml` and `signoff/balpfm_channel.limits.toml`;
 the project writes no checks of its own.

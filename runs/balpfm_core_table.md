@@ -1,6 +1,6 @@
 Copied by make record from build/signoff/balpfm_core/spec/table.md after make test.
 
-commit f7f83f81f97de3beb7d815d49886dc1489657290
+commit 098d07a2848ca56c63d132acc5c76f9f231aae70
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
