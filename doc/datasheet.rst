@@ -353,7 +353,7 @@ The worst errors over the 300 currents are listed below, beside the
      - At
      - Worst of 44 currents (row ``reading_error``)
    * - tt
-     - -3.89 %
+     - -3.83 %
      - 187.48 nA
      - -3.87 %
    * - ss_cold
@@ -361,7 +361,7 @@ The worst errors over the 300 currents are listed below, beside the
      - 187.48 nA
      - -4.47 %
    * - ff_hot
-     - -3.03 %
+     - -3.70 %
      - 199.37 nA
      - -3.33 %
 

@@ -261,7 +261,7 @@ Each record names the commit it ran from.
 
 | Target | What it runs | Record |
 |---|---|---|
-| `make linearity` | 300 currents from 2 nA to 200 nA at each corner through the model, noise on | `runs/linearity.txt`: worst -3.89 % at tt, -3.99 % at ss_cold and -3.03 % at ff_hot, all near 187 nA to 199 nA |
+| `make linearity` | 300 currents from 2 nA to 200 nA at each corner through the model, noise on | `runs/linearity.txt` (commit 098d07a): worst -3.83 % at tt, -3.99 % at ss_cold and -3.70 % at ff_hot, all near 187 nA to 199 nA |
 | `make review` | `calcharge` (calibration replica charge against 8.0 pC) and `gaprace` (counts read against reset pulses when the decision races the read and clear at 2 nA), both at tt | `runs/review_tt.txt` (commit 3b8347c): calibration charge +0.126 %, no count slip in the gap race |
 | `make crossings` | the shortest bench of each block at ss 1.62 V 0 C with typical passives, ff 1.62 V 70 C, ss with low passives and ff 1.98 V with high passives | `runs/crossings.txt` (commit 3b8347c, drawn channel): every row held at every corner is met at all four crossings; `function_tt`, a tt row, reads +6.7 % and -13.7 % at two crossings |
 | `make noise` | the comparator's `.noise` | `runs/comparator_noise.txt` |
