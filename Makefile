@@ -44,7 +44,7 @@ layout: $(LAYOUTS)
 $(BUILD)/mag/balpfm_core.mag: $(patsubst %,$(BUILD)/mag/%.mag,$(LEAVES))
 $(BUILD)/mag/balpfm.mag: $(patsubst %,$(BUILD)/mag/%.mag,balpfm_core $(CHANNEL_LEAVES))
 $(BUILD)/mag/balpfm_core.mag $(BUILD)/mag/balpfm.mag: layout/placement.tcl
-$(BUILD)/mag/balpfm_capbank.mag $(BUILD)/mag/balpfm_calsrc.mag: layout/leaf_vias.tcl
+$(BUILD)/mag/balpfm_capbank.mag $(BUILD)/mag/balpfm_calsrc.mag: layout/leaf_drawing.tcl
 
 $(BUILD)/mag/%.mag: layout/%.tcl
 	@mkdir -p $(@D)

@@ -625,10 +625,15 @@ edge. Two metal3 straps, 1 um wide, carry ``vdd`` and ``vss`` up the left edge,
 and every block's rails reach them. On the extracted channel at 100 nA the
 supply current peaks at 0.49 mA at most (ff_hot) and is 15.2 uA rms at
 most (ff_hot), in the channel's ``function`` bench of the same ``make
-test``. A 1 um metal3 strap is rated 6.8 mA
-average and 14.9 mA rms at 90 C by the kit's technology LEF, and each via
-of the rail connections 0.29 mA average or more, far above the channel's
-average of 10 uA at most.
+test``. The peak is the largest current at the simulator's time points,
+and the narrowest spikes are resolved differently by the two matrix
+solvers: in two development runs of that bench at tt (not kept), ngspice's
+default solver read 0.50 mA at the counter's clear edge, 9.6 us in, and
+KLU, which the bench uses, 0.23 mA at a reset 15.0 us in, so the figure
+is an estimate. A 1 um metal3 strap is rated 6.8 mA average and 14.9 mA
+rms at 90 C by the kit's technology LEF, more than ten times either
+reading, and each via of the rail connections 0.29 mA average or more,
+far above the channel's average of 10 uA at most.
 
 The blocks are listed below with their sizes (bounding boxes of the layouts
 that ``make`` builds) and the matching that each carries.

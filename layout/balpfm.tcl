@@ -22,7 +22,7 @@ set gap_top     6.00        ;# core to counter, seven metal4 tracks
 set gap_bottom  3.00        ;# calibration source to core
 set track       0.70        ;# track pitch in the gaps
 set fan         0.80        ;# pitch of the sequencer wires after the fan-out
-set strap_w     1.00        ;# supply straps, metal3: 6.8 mA average against a 0.5 mA peak
+set strap_w     1.00        ;# supply straps, metal3: 6.8 mA average, above the 0.5 mA peak
 set margin      0.60        ;# outline beyond the outermost metal
 
 # ----------------------------------------------------------------------------
@@ -76,12 +76,7 @@ proc place_block {block id x y {flip 0}} {
         upsidedown
         sideways
     }
-    identify $id
-    select clear
-    select cell $id
-    box values {*}[select bbox]
-    move to [um $x] [um $y]
-    select clear
+    settle_cell $id $x $y
 }
 
 # channel port: its label box, kept until the ports are made in order

@@ -48,7 +48,7 @@ proc mcon {x1 y1 x2 y2} {
     }
 }
 
-source [file join [file dirname [info script]] leaf_vias.tcl]
+source [file join [file dirname [info script]] leaf_drawing.tcl]
 
 # tap strip along x with its contact row up to metal1
 proc tap {kind x1 x2 y1 y2} {
@@ -542,15 +542,7 @@ set pins [list \
     vbp  metal2 [expr {$width - 0.3}] [expr {$y_vbp - 0.13}] $width [expr {$y_vbp + 0.13}] \
     vdd  metal1 0 [expr {$height - $rail}] $width $height \
     vss  metal1 0 0 $width $rail]
-set index 1
-foreach {name layer x1 y1 x2 y2} $pins {
-    box [um $x1] [um $y1] [um $x2] [um $y2]
-    label $name c $layer
-    port make $index
-    puts "port $name $layer [format {%.3f %.3f %.3f %.3f} $x1 $y1 $x2 $y2]"
-    incr index
-}
-puts "size [format {%.3f x %.3f} $width $height]"
+make_ports $pins $width $height
 
 save balpfm_calsrc
 gds write balpfm_calsrc.gds

@@ -49,7 +49,7 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-source [file join [file dirname [info script]] leaf_vias.tcl]
+source [file join [file dirname [info script]] leaf_drawing.tcl]
 
 # landing of a metal4 top plate lead: metal3 island, via3 above, via2 below
 proc island {x y} {
@@ -371,15 +371,7 @@ foreach bit {0 1 2 3 4} {
 }
 lappend pins vdd metal1 0 [expr {$height - $rail}] $width $height
 lappend pins vss metal1 0 0 $width $rail
-set index 1
-foreach {name layer x1 y1 x2 y2} $pins {
-    box [um $x1] [um $y1] [um $x2] [um $y2]
-    label $name c $layer
-    port make $index
-    puts "port $name $layer [format {%.3f %.3f %.3f %.3f} $x1 $y1 $x2 $y2]"
-    incr index
-}
-puts "size [format {%.3f x %.3f} $width $height]"
+make_ports $pins $width $height
 
 save balpfm_capbank
 quit -noprompt

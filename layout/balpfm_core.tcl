@@ -69,14 +69,8 @@ proc place_leaf {leaf x y flip} {
         getcell $leaf
     }
     set id x[string map {balpfm_ ""} $leaf]
-    identify $id
-
-    # a flipped cell lands mirrored about the box, so move its outline back
-    select clear
-    select cell $id
-    box values {*}[select bbox]
-    move to [um $x] [um $y]
-    select clear
+    # a flipped cell lands mirrored about the box, so its outline is moved back
+    settle_cell $id $x $y
 }
 
 # core port: a metal label on the given box, made a port in order

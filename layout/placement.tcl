@@ -46,3 +46,14 @@ proc read_pins {cell} {
     }
     return $pins
 }
+
+# name the cell just placed, then move its outline's lower-left corner to
+# x, y, since a turned or flipped cell lands away from the box
+proc settle_cell {id x y} {
+    identify $id
+    select clear
+    select cell $id
+    box values {*}[select bbox]
+    move to [um $x] [um $y]
+    select clear
+}

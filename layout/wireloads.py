@@ -76,7 +76,11 @@ def wiring(folder, level="balpfm_core"):
         for block, port in joins:
             if block not in blocks:
                 blocks[block] = net_loads(folder / f"{block}.spice")
-            inside += blocks[block].get(port, 0.0)
+            # a port with no capacitance is a renamed or lost port, and
+            # counting it as zero would hand its load to the wiring
+            if port not in blocks[block]:
+                raise ValueError(f"port {port} of {block} has no capacitance in its extraction")
+            inside += blocks[block][port]
         if net not in whole:
             raise ValueError(f"net {net} has no capacitance in the extraction of {level}")
         result[net] = (whole[net], inside, whole[net] - inside)

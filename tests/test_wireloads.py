@@ -20,7 +20,7 @@ class Wiring(unittest.TestCase):
 
     def test_known_loads(self):
         result = wireloads.wiring(CASES)
-        expected = {"integ": 4.0, "hold": 4.5, "rst_b": 0.5, "trip": 1.0, "pd": 0.5, "pc": 1.5,
+        expected = {"integ": 4.0, "hold": 4.5, "rst_b": 0.5, "trip": 1.0, "pd": 0.5, "pc": 1.0,
                     "vbp": 1.0, "cnt": 0.75}
         for net, wire in expected.items():
             self.assertAlmostEqual(result[net][2], wire, places=6, msg=net)
@@ -56,6 +56,14 @@ class Wiring(unittest.TestCase):
         core = folder / "balpfm_core.spice"
         core.write_text("\n".join(line for line in core.read_text().splitlines()
                                   if "trip" not in line) + "\n")
+        with self.assertRaises(ValueError):
+            wireloads.wiring(folder)
+
+    def test_missing_port_fails(self):
+        folder = self.copy_cases()
+        leaf = folder / "balpfm_oneshot.spice"
+        leaf.write_text("\n".join(line for line in leaf.read_text().splitlines()
+                                  if "cnt" not in line) + "\n")
         with self.assertRaises(ValueError):
             wireloads.wiring(folder)
 

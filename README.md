@@ -98,7 +98,9 @@ block runs of those same netlists at the corner.
 cause and the cures tried are in `doc/failures.rst`, entry 28. The open
 items are listed in `signoff/pending`: the calibration mirror's ratio
 sigma (row `mirror_ratio`, 0.41 % against 0.3 %), the start-up
-calibration's CPU time, and plan budgets kept in view.
+calibration's CPU time, the model's and the agreement's block benches that
+do not carry the channel's extracted wiring yet, and plan budgets kept in
+view.
 
 ## 3. Ports
 
